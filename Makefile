@@ -12,9 +12,9 @@ CORNER     ?= tt
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim syn sim test tests signoff clean
+.PHONY: all netlists cosim syn layout extract layout-png rules cdm-core sim test tests schematics-check signoff crossings clean
 
-all: netlists cosim syn
+all: netlists cosim syn layout extract
 
 # Leaf netlists
 # xschem comments out the top cell's .subckt lines; they are restored so that the file can be included as it is.
@@ -33,9 +33,14 @@ SEQ_RTL    := rtl/hood_seq_cosim.sv rtl/hood_seq.sv
 
 cosim: $(BUILD)/cosim/hood_seq.vvp
 
+# Icarus cannot take the kit models' ifnone paths and says so once for each; that one message is dropped.
+IFNONE     := sorry: ifnone with an edge-sensitive path is not supported
+
 $(BUILD)/cosim/hood_seq.vvp: $(SEQ_RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -s hood_seq_cosim -o $@ $(SEQ_RTL) $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v
+	set -o pipefail; \
+	iverilog -g2012 -s hood_seq_cosim -o $@ $(SEQ_RTL) $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v 2>&1 \
+	  | { grep -vF '$(IFNONE)' || true; }
 
 # Sequencer synthesised to the kit's cells, written as SPICE
 syn: $(BUILD)/syn/hood_seq.spice
@@ -47,6 +52,44 @@ $(BUILD)/syn/hood_seq.v: rtl/hood_seq.sv flow/synth.tcl
 $(BUILD)/syn/hood_seq.spice: $(BUILD)/syn/hood_seq.v flow/spice_netlist.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh flow/spice_netlist.tcl $< $@
 
+# Clamp core layout, drawn in Magic
+# Magic exits 0 when its script fails, so the GDS is removed first and must exist afterwards.
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/hood_esd.gds
+
+$(BUILD)/layout/hood_esd.gds: layout/hood_esd.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	test -s $@
+
+# Its extraction, with the fingers merged into multi-finger devices for the whole-macro benches
+extract: $(BUILD)/extracted/hood_esd_merged.spice
+
+$(BUILD)/extracted/hood_esd_merged.spice: $(BUILD)/layout/hood_esd.gds $(NETLISTS) layout/merge_fingers.tcl
+	signoff extract signoff/hood_esd.toml hood_esd
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/hood_esd.spice $@
+
+# Picture of the drawn core, by KLayout
+layout-png: $(BUILD)/layout/hood_esd.gds layout/hood_esd_plot.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/hood_esd_plot.py
+
+# The project's own LU.b and wide-metal spacing check of the drawn core
+rules: layout
+	tclsh tests/rules.tcl core
+
+# The clamp core's own row, one corner a run
+# Its locked row names no reason for a deck with no supply, so signoff run can't judge it; each corner alone can.
+CORE_CORNERS := tt ss_hot ss_cold ff_hot
+
+cdm-core: all
+	@pids=(); for corner in $(CORE_CORNERS); do \
+	  signoff sim signoff/hood_esd.toml cdm_core --corner $$corner --out $(BUILD)/cdm_core/$$corner \
+	    > $(BUILD)/cdm_core_$$corner.log 2>&1 & pids+=($$!); done; \
+	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	grep -h '^row cdm_core' $(BUILD)/cdm_core_*.log; exit $$status
+
 # One bench at one corner
 sim: all
 	signoff sim signoff/hood.toml $(BENCH) --corner $(CORNER)
@@ -54,11 +97,37 @@ sim: all
 # Tests: the measurements' known answers, then the whole sign-off
 test: tests signoff
 
-tests:
+tests: schematics-check rules cdm-core
 	tclsh tests/run.tcl
+	tclsh tests/rules.tcl
 
+# The generated schematics must equal their generator's output.
+schematics-check:
+	tclsh xschem/gen/schematics.tcl $(BUILD)/gen
+	diff -u xschem/hood_div.sch $(BUILD)/gen/hood_div.sch
+	diff -u xschem/hood_pgcmp.sch $(BUILD)/gen/hood_pgcmp.sch
+	diff -u xschem/hood_clamp.sch $(BUILD)/gen/hood_clamp.sch
+
+# Both configurations side by side: the clamp core's run ends well inside the macro's.
 signoff: all
-	signoff run signoff/hood.toml
+	@mkdir -p $(BUILD)/signoff
+	status=0; \
+	signoff run signoff/hood_esd.toml --out $(BUILD)/signoff/hood_esd > $(BUILD)/signoff/hood_esd.log 2>&1 & core=$$!; \
+	signoff run signoff/hood.toml --out $(BUILD)/signoff/hood || status=1; \
+	wait $$core || status=1; \
+	echo; cat $(BUILD)/signoff/hood_esd.log; exit $$status
+
+# Crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := wake cdm tlp drop leak trip
+CROSSINGS        := x_ss_cold_lo,x_ff_hot_lo,x_ff_wcs_hot,x_ff_wcs_cold,x_ss_bcs_hot,x_ss_bcs_cold
+
+# A missed row is recorded too: the document is written before the run's status is returned.
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	set -o pipefail; status=0; \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --samples 0 --corner $(CROSSINGS) \
+	  --out $(BUILD)/crossings | tee $(BUILD)/crossings.log || status=$$?; \
+	tclsh sweeps/crossings_doc.tcl $(BUILD)/crossings $(BUILD)/crossings.log doc/crossings.rst && exit $$status
 
 clean:
 	rm -rf $(BUILD)

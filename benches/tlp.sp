@@ -14,6 +14,7 @@ HOOD transmission-line-like stress bench
 
 .include spice/hood.spice
 .include spice/hood_seq_cosim.spice
+.include build/xschem/hood_clamp.spice
 
 * Stress: 66.5 V open circuit behind 50 ohm, 1.33 A into a short
 vstress stress_src 0 pulse(0 66.5 {t_pulse} 10n 10n 100n 1)

@@ -10,18 +10,21 @@ HOOD design review
 
 The plan was reviewed before any circuit was drawn, by hand estimate from the kit's model files, with each finding
 worked as a concrete failing case. A second reading of the plan and the specification added case S1. The table
-below gives each case, its severity, the fix taken into the plan and the test or run that covers it. Their state is
-tracked in docs/review.md.
+below gives each case, its severity, the fix taken into the plan, the test or run that covers it, and where it stands.
+A case is closed when that test or run has been made with its figures in range. Figures name their run and say
+whether they come from the schematic or from the extracted clamp core; where a run puts the core in the macro, the
+other blocks are schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 38 8 28 20
+   :widths: 5 30 7 22 16 20
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - State
    * - R1
      - With one rppd ballast the ramp is steepest while the rail is low. At ff_hot the detector lags the rail by
        0.16 V with the rail at 0.4 V, the subthreshold inverter lifts N_G by 0.1 to 0.26 V, and the 3 mm clamp
@@ -30,12 +33,17 @@ tracked in docs/review.md.
      - Two-step trickle: S0a alone, at most 0.8 mA at every corner, until the rail passes about 0.5 V, then S0b.
        Lag margin budgeted at every corner, ff_hot binding. Trigger NMOS long enough to hold N_G at a low rail.
      - wake at every corner: iclamp_peak_ma, lag_max_mv, vng_peak_mv; the crossings
+     - Closed at the four corners (signoff run of hood.toml, extracted core): iclamp_peak_ma at most 0.039
+       (ff_hot), lag_max_mv at most 172 (ss_cold), vng_peak_mv at most 109 (ss_cold). Closed at the six crossings
+       (make crossings, doc/crossings.rst): iclamp_peak_ma at most 0.043 (ff, 1.32 V, 105 C, wcs), lag_max_mv at most
+       207 (ff, 1.32 V, 0 C, wcs), where N_G peaks at 14 mV.
    * - R2
      - The detector's rhigh and the ballasts' rppd move apart over corners against a fixed decap, so the ratio of
        detector to ramp time constants spans 2.2 : 1 and does not track.
      - Medium
      - Tracking is not claimed. The lag is budgeted per corner (R1).
      - The datasheet's detector time constant and lag window, from the wake runs at each corner
+     - Open: the detector's time constant and lag window per corner come with the datasheet.
    * - R3
      - An EN synchroniser behind the idle clock gate never sees EN rise, and a clock stopped after S3 leaves the
        header on when EN falls.
@@ -43,6 +51,7 @@ tracked in docs/review.md.
      - Synchronisers and the gate's enable on the free-running clock. EN low and RST_N low clear every segment and
        PG asynchronously, and release through the synchroniser.
      - seqtb: EN after a long idle, the clock stopped in each state, TIMEOUT clearing on EN low
+     - Open: built into rtl/hood_seq.sv; its cases come with seqtb.
    * - R4
      - d_cosim draws no supply current, so the iq bench would read about 14 uA while 24 clocked flops make about
        30 uA.
@@ -50,19 +59,29 @@ tracked in docs/review.md.
      - Only the synchronisers and the pg_raw filter are clocked in ON, the rest behind the kit's clock gate. The
        iq bench runs the synthesised sequencer on the kit's cell netlists.
      - iq at tt: iq_ua and iq_logic_ua
+     - Closed at tt (signoff run of hood.toml): iq_ua 8.70, iq_logic_ua 2.25. A scratch run of the
+       synthesised sequencer alone with the clock stopped in ON, outside CI and not committed as a bench, read
+       0.024 uA for the logic against 2.25 uA clocked.
    * - R5
      - The main segments switch blind into a shorted or loaded rail, and ON has no exit: a short carries about
        1 A until the timeout, a 20 mA load during the ramp makes S1 slew the rail fast enough to fire the clamp.
      - High
      - S1 to S3 only after pg_raw has held 4 cycles on the trickle alone. pg_raw low for 8 cycles after S1 goes
        to FAULT with every segment off and TIMEOUT held until EN falls.
-     - tests/cases: short from EN, 20 mA in the ramp, 200 mA in ON; the same cases in seqtb
+     - The mode benches at tt: a short from before EN, 20 mA in the ramp, 200 mA and a short in ON; the same
+       cases in seqtb
+     - Closed on transistors at tt (signoff run of hood.toml, rows mode_short, mode_load_ramp, mode_overload,
+       mode_short_on, all with 0 failures): into a 0.1 ohm short TIMEOUT comes 10.1 us after EN with 1.56 mA from
+       the supply (averaged over 10 ns, against the trickle's 1.68 mA) and the main segments never on; a 20 mA load in the ramp holds the rail at 87 mV and times out
+       with S1 off; 200 mA in ON faults 701 ns after the load; a 0.1 ohm short in ON faults in 381 ns with a 2.0 A
+       header peak. The logic cases come with seqtb.
    * - R6
      - With open-loop steps, EN to PG is a count, so the model agrees with the transistors whatever its analog
        parameters.
      - Medium
      - The model's wake-up time is EN to pg_raw's first rise, and S1 waits for pg_raw.
      - model at each corner, clean and with a halved ballast
+     - Open: comes with the model.
    * - R7
      - The hold budget does not add up: 250 ns times 0.56 is 140 ns, and a balanced inverter holds N_G for only
        97 ns at ff_hot.
@@ -70,6 +89,8 @@ tracked in docs/review.md.
      - Rail at most 2.6 V at 110 ns at ff_hot, inverter switching point at 0.6 of a 2 V rail or more, and hold_ns
        measured to the gate voltage that carries 1.33 A.
      - tlp at ff_hot and ss_hot: vrail_110ns_v, hold_ns
+     - Closed (signoff run of hood.toml, extracted core): vrail_110ns_v 1.19 V (ff_hot) and 1.35 V (ss_hot),
+       hold_ns 111.9 and 111.7; at the crossings vrail_110ns_v is at most 1.44 V (ss, 1.08 V, 105 C, bcs).
    * - R8
      - A rail-slope limit at 0.5 V cannot be met without pushing the ss_cold ramp past 3 us, and S1 closes a
        57 to 98 mV gap in about 10 ns whatever its gate slew.
@@ -77,6 +98,7 @@ tracked in docs/review.md.
      - The slope limit is replaced by the lag margin of R1. The S1 step is held to 0.12 V or less with the rail at
        0.9 VDD or more.
      - wake at ff_hot and ss_hot: vstep_s1_mv
+     - Closed (signoff run of hood.toml): vstep_s1_mv 87.6 (ff_hot) and 72.8 (ss_hot).
    * - S1
      - The only configuration is of kind models, so nothing holds the drawn clamp core to DRC and LVS. A core
        drawn with a spacing error or with unconnected finger gates still clamps under the limits, because the
@@ -85,4 +107,41 @@ tracked in docs/review.md.
      - High
      - The drawn core gets its own configuration of kind analog with DRC, LVS and the extracted stress rows, and
        the project's own script measures LU.b and wide-metal spacing on it in CI. Both come with the layout.
-     - The analog configuration of the clamp core and the rule script (pending: clamp_core_analog, rule_script)
+     - The analog configuration of the clamp core (signoff/hood_esd.toml) and the rule script (layout/rules.drc,
+       make rules)
+     - Closed: signoff run of hood_esd.toml gives zero DRC errors and an LVS match, and catches the planted
+       layout fault by LVS; the rule script measures LU.b 5.1 um at worst and no wide-metal spacing error (make
+       rules). cdm_core is met at the four corners (make cdm-core, 1.65 V at ss_hot) but stands in signoff/pending,
+       since its locked row can't be run over the corners by signoff run.
+
+2. Points from the first circuit's landing
+------------------------------------------
+
+The review at the first circuit's landing found no serious fault and left three points for the next steps. The
+table below gives each point, its action and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Point
+     - Action
+     - State
+   * - L1
+     - The iq bench is CI's critical path, some 20 minutes for 5 us of the whole macro with 137 kit cells.
+     - Shorten it without changing what it measures.
+     - Closed: the print step that capped ngspice's time step went from 0.5 to 5 ns; the bench ran 720 s in place
+       of 1136 s with iq_ua 8.7004 against 8.7012 (design notes, section 5).
+   * - L2
+     - At ff_hot the idle rail floats at 0.77 V, so that corner never exercises R1's low-rail region.
+     - The crossings at 0 C start from a rail near 0 V and cover it.
+     - Closed: at ff, 1.32 V, 0 C with wcs passives the rail stands at 0.12 V when EN rises, lag_max_mv is 207
+       and iclamp_peak_ma 0.024 (make crossings).
+   * - L3
+     - Two documents folders, and Python generators in a Tcl project, with nothing that checks the generated
+       schematics.
+     - One doc/ folder; one Tcl generator, checked in make test.
+     - Closed: doc/ holds every document; xschem/gen/schematics.tcl writes hood_div, hood_pgcmp and hood_clamp, and
+       make test regenerates them into build/ and fails on any difference.
+

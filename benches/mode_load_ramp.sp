@@ -1,0 +1,50 @@
+HOOD wake-up with a load in the ramp
+* ----------------------------------------------------------------------------------------------------------------------
+* mode_load_ramp.sp : wake-up with 20 mA of load from mid-ramp
+* ----------------------------------------------------------------------------------------------------------------------
+.param vdd=1.2
+.param kdiv=0.6
+.param t_rst=0.2u t_en=0.4u t_load=1.0u t_stop=11.0u
+.csparam vnom={vdd}
+.csparam t_load={t_load}
+.csparam t_stop={t_stop}
+
+.include spice/hood.spice
+.include spice/hood_seq_cosim.spice
+
+* Supply and reference
+vsup  vsup 0 {vdd}
+rsup  vsup vdd 0.05
+vref  vref_src 0 {0.9*kdiv*vdd}
+rref  vref_src vref 10k
+
+* Clock, reset and enable
+vclk    clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
+xclkbuf clk clk_src vdd 0 sg13g2_buf_2
+vrst    rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+5n} {vdd})
+rrst    rst_src rst_n 1k
+ven     en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd})
+ren     en_src en 1k
+
+* Macro, decap and probe
+xdut   vdd 0 vddg vddg_esd vref clk rst_n en pg timeout hood
+vprobe vddg vddg_esd 0
+resr   vddg vdecap 0.2
+cdecap vdecap 0 1n
+
+* Load
+* A resistor that draws 20 mA from a full rail, switched in while S0a alone feeds the rail. A current source would
+* drive the rail below ground, since the trickle passes under 2 mA.
+vload  load_on 0 pwl(0 0 {t_load} 0 {t_load+5n} 1)
+sload  vddg load load_on 0 bench_switch
+rload  load 0 {vdd/20m}
+.model bench_switch sw vt=0.5 vh=0.1 ron=1m roff=1g
+
+.save v(vddg) v(en) v(pg) v(timeout) i(vprobe) v(xdut.pg_raw)
+.save v(xdut.seg_on0) v(xdut.seg_on1) v(xdut.seg_on2) v(xdut.seg_on3) v(xdut.seg_on4)
+.save v(xdut.xcore.xheader.xtrickle.ga) v(xdut.xcore.xheader.xtrickle.gb)
+.save v(xdut.xcore.xheader.xs1.gate) v(xdut.xcore.xheader.xs2.gate) v(xdut.xcore.xheader.xs3.gate)
+.tran 1n {t_stop}
+
+.include benches/meas/mode_load_ramp.ctl
+.end

@@ -1,0 +1,153 @@
+# HOOD design notes
+
+Each entry is a design failure met while building HOOD: what failed, its cause and its fix. Figures are from the
+schematic, or from the extracted clamp core where the entry says so, in the runs named.
+
+## 1. Trigger inverter
+
+**hold_ns had nothing to find.** The first definition of hold_ns took the gate voltage that carries 1.33 A with the
+clamp's drain tied to its gate. The 50 ohm source delivers only 1.31 A into a rail near 1.13 V, so N_G sits at or a
+few millivolts under that level for the whole pulse, and the measure failed or fired at random. The gate level is
+now taken against a 3.0 V drain (the row's limit), from a copy of hood_clamp in the tlp deck at the same corner:
+below it the rail must pass 3.0 V to carry the pulse.
+
+**A balanced NMOS lifted N_G at a low rail.** With the 200 um PMOS fixed, a 15 to 20 um minimum-length NMOS let N_G
+rise to about 0.3 V for a 0.15 V lag with the rail at 0.3 V (ff_hot). A long-channel NMOS of this kit conducts 10 to
+30 times more per um at a gate of 0.15 V and less in strong inversion, so 60/1.5 um holds N_G at 38 mV there while
+the switching point stays at 0.61 (ss_cold) to 0.70 (ff_hot) of a 2 V rail.
+
+## 2. Power-good comparator
+
+**k = 4/5 left the OTA without headroom.** With a mirror of W/L = 1 the top of the NMOS pair's input range was
+0.64 V at ss_hot against a trip level of 0.778 V. The divider ratio is now 3/5 and the mirror W/L = 4, which leaves
+at least 233 mV below and 312 mV above the trip level at every corner.
+
+**The OTA's gain is only 25 to 35.** Longer input devices did not raise it, since the long NMOS have an output
+Early voltage near 1.4 V at a low drain-source voltage. The first output inverter switched 46 to 132 mV under the
+mirror's balance voltage, which put +5.7 mV (tt) and +9.3 mV (ff_hot) on the trip. The inverter is now sized so that
+its threshold sits 6 to 42 mV under the balance at every corner, under 1.7 mV at the input.
+
+**A weaker inverter was too slow.** A 1/0.5 um PMOS with a 0.15/16 um NMOS halved the current after the trip, but the
+delay at 10 mV of overdrive rose to 177 ns at ss_hot against a 200 ns budget. It was reverted.
+
+## 3. Header
+
+**The idle rail does not sit at 0 V at hot corners.** The 4 mm header at L = 0.13 um leaks 25 uA at ff_hot and
+0.55 uA at ss_hot with its gates at VDD, against the clamp's leakage and the divider's 3.5 uA. In the wake runs the
+rail stands at 0.75 V (ff_hot) and 0.14 V (ss_hot) when EN rises, above the 10% point, so t_ramp_us is timed from EN
+there. No row limits the off-state leakage. A longer header channel or a rail discharge in OFF would bring the idle
+rail down, and is left for the corner work.
+
+**Iq is over 20 uA at ff_hot.** The iq bench run at the other corners (`signoff sim signoff/hood.toml iq --corner
+ss_hot,ss_cold,ff_hot`, outside CI) gives 7.39 uA at ss_hot, 6.79 uA at ss_cold and 32.7 uA at ff_hot, with the logic
+at 1.99, 1.96 and 4.59 uA. At ff_hot the clamp's own 19 uA of leakage (leak bench) is most of it. The iq row names
+the typical corner alone, where the macro draws 8.70 uA, so no row is missed. A longer or narrower clamp would cut
+the leakage, and is weighed against the cdm margin in the corner work.
+
+## 4. Sequencer
+
+**A hold race into the gated flops.** In the synthesised netlist on the kit's cells (tt) the gated clock reached its
+flops 256 ps after CLK, while a rising-edge pg_raw synchroniser's output moved 264 ps after CLK, so the hold margin
+into the gated state was near zero with no clock tree to balance the two. The pg_raw synchroniser now runs on the
+falling edge and its output settles about 20 ns before the gated edge. The cost is one clock inverter, about 0.3 uA.
+
+**Too many flops clocked in ON.** A free-running pg_raw filter would have kept 8 flops clocked in ON. The filter now
+sits behind the clock gate, and the gate opens on the first low pg_raw sample in ON, so the filter still sees every
+low sample while only the 4 synchroniser flops, the gate's latch and one inverter are clocked. The logic then draws
+2.25 uA idle in ON (iq, tt). PG also sits behind the gate, since it changes only on the way to FAULT.
+
+**Icarus and SystemVerilog.** Icarus rejects `inside`, so the ordered state encoding is compared by range. A bench
+that drives rst_n and en low in their declarations at time 0 can miss the asynchronous clear and leave the outputs
+unknown until the first edge, so a reset test must drive its inputs after time 0.
+
+## 5. Benches
+
+**The iq transient stopped on the clock.** With the bench clock fed to a kit buffer through 50 ohm, the transient
+failed with 'timestep too small' at the buffer's internal node, at reltol 1e-4 and 1e-3, gear and trapezoidal alike.
+The series resistor and the buffer's gate form a time constant well under a picosecond. The clock, reset and enable
+now reach the logic through kit buffers alone, from 100 ps source edges, and the run goes through at reltol 1e-4
+with gear. It is the longest run of the sign-off, about 21 minutes for 5 us, since every cell of the sequencer is
+simulated on its PSP transistors.
+
+**Comparisons in ngspice's control language.** In a `let`, `a > b` is taken as an output redirection: the run wrote
+a file named after the right-hand side and the figure was empty. The measurement files use `gt` and `lt`. A
+`.csparam` named vdd is hidden by the node vector v(vdd) of the transient, so the supply is passed as vnom.
+
+**The iq bench set the length of CI.** At tt it ran 1136 s (`signoff sim signoff/hood.toml iq --corner tt`, with up
+to three other runs beside it), about 50 ms for each of some 23,000 time points of 2,700 PSP transistors. Its
+`.tran 0.5n` print step also capped ngspice's time step at 0.5 ns. With a 5 ns print step the step grows between
+clock edges and the error control still resolves each edge: the same run took 720 s and gave iq_ua 8.7004 and
+iq_logic_ua 2.2486 against 8.7012 and 2.2495. Two other ways were tried and not taken. Relaxing reltol to 1e-3 in
+the deck halved the time again (342 s) but moved iq_logic_ua by 3.6%. Starting the rail charged by `.ic`, to skip
+the ramp, stopped the transient with 'timestep too small' at the clock buffer 60 ns after enable.
+
+## 6. Clamp core layout
+
+**The MIM generator refused the detector's capacitor.** The kit's cap_cmim generator stops at 30 um a side, and the
+schematic had one 45 um square. The detector now has three 26 um units in parallel, in the schematic and the layout
+alike (2028 against 2025 um2); with the extraction's wiring, tau_d moves by about 1%, which keeps it inside 200 to
+250 ns at tt. The generator's `nx 3` left the units' plates unconnected; `ny 3` joins them, and the column is turned
+into a row above the trigger.
+
+**LVS found no rhigh.** Magic writes the rhigh without nSD (7/0) and EXTBlock (111/0), so the extraction saw no
+resistor while DRC passed. layout/hood_esd.tcl appends both layers to the written GDS over the resistor's poly grown
+by 0.18 um, as the kit's own rules draw them.
+
+**Metal2 notches at the trigger PMOS.** The N_RC stub into the PMOS's lower gate strap left two notches against the
+contact pads (M2.b). The pads are filled into one bar first.
+
+**Magic's extraction slowed every bench twentyfold.** Magic writes each finger as a transistor of its own, 648 in the
+core, and ngspice evaluates every one at each time point: the wake-up at four corners took some 10 minutes in place
+of 35 s. layout/merge_fingers.tcl merges fingers that share all four nets, model, width and length into one
+multi-finger device with the summed width, areas and perimeters, and hood.toml names that file as the core's
+extraction, which signoff compares with the schematic and with Magic's capacitance. At tt the merged and per-finger
+netlists gave cdm vdecap_peak_v 1.40151 and 1.40152 V, and wake iclamp_peak_ma 0.0153 and 0.0186, vng_peak_mv 54 and
+63 (the per-finger wake run was made outside CI, in the layout's own folder). hood_esd.toml simulates Magic's
+netlist as it is.
+
+**The core's own row can't run over the corners.** The core alone has no supply, so benches/cdm_core.sp holds no
+{vdd}, and signoff runs the locked row cdm_core over corners of different supplies only when the row's reason says
+that the circuit has none. Only the lock's owner can add that reason. `make cdm-core`, in CI, runs the bench at each
+corner on its own: 1.402 V (tt), 1.651 V (ss_hot), 1.528 V (ss_cold) and 1.354 V (ff_hot), and the row stands in
+signoff/pending.
+
+**Rail and ground metal.** The extraction holds capacitance only, so the core's own metal resistance is estimated
+by hand from the drawn layout, with the typical sheet and via values of the kit's Magic rules (Metal1 110, Metal2
+to 5 88, TopMetal1 18 and TopMetal2 11 mohm/sq; contact 17, Via1 to 4 9, TopVia1 2.2, TopVia2 1.1 ohm each). The
+table below gives the pieces of each net.
+
+| Piece | Geometry | Drain net (mohm) | Source net (mohm) |
+|---|---|---|---|
+| TopMetal2 plate | 83.3 x 13.6 um, some 7 um of path | 0.9 | 0.9 |
+| TopVia2 | 84 cuts | 13.1 | 13.1 |
+| TopMetal1 straps | 7 of 4 um, 10 to 16 um of path | 3.5 | 1.7 |
+| TopVia1 | 448 cuts | 4.9 | 4.9 |
+| Via3 and Via4 | about 2,600 and 2,850 cuts | 3.8 | 3.5 |
+| Via2 | 1,520 cuts | 5.9 | 5.9 |
+| Metal1 and Metal2 columns | 0.26 and 0.2 um wide, 2.4 um | 0.9 | 0.9 |
+| Via1 | about 3,500 cuts | 2.6 | 2.6 |
+| Contacts | about 4,600 | 3.7 | 3.7 |
+| Total | | 39 | 37 |
+
+The two nets add about 77 mohm, which drops 0.15 V at 2 A and 0.10 V at 1.33 A; with the kit's high values it is
+about 145 mohm and 0.29 V at 2 A. The cuts carry 85% of it. Added to the worst extracted figure, 1.65 V at ss_hot,
+the decap would see about 1.94 V against the row's 2.8 V. The TopMetal1 straps carry at most about 36 mA per um of
+width at 2 A.
+
+## 7. Mode changes
+
+**A 200 mA overload in ON trips by a hair at tt.** The header's on-resistance rises to 0.545 ohm at 200 mA, so the
+rail settles at 1.0809 V, 0.9 mV above 0.9 VDD and some 1.6 mV under the comparator's own trip at tt; pg_raw then
+takes 334 ns to fall, and only to 0.27 V. The bench (mode_overload) therefore takes either outcome inside the
+specification's 27 mV trip window as right: a FAULT with the rail above it, or ON kept with the rail below it, is
+counted as a failure. At ff_hot, with a lower on-resistance, the macro would stay in ON, which is correct, since no
+row asks for an over-current trip.
+
+**The supply current spikes at the turn-off.** In a wake-up into a shorted rail the supply peaks at 2.1 mA for about
+0.1 ns when the drivers and kit buffers switch at FAULT, above the trickle's 1.68 mA bound, while the header passes
+1.56 mA. mode_short holds the bound to the supply current averaged over 10 ns and prints the raw peak beside it.
+
+**The header's gates trail VDD at power-up.** With RST_N and EN low the gates lag VDD by up to 216 mV for a 1 us
+ramp and 333 mV for a 20 ns ramp, so the header conducts subthreshold and the rail rises 3 mV. The clamp draws 34 uA
+for one time step at the corner of the 20 ns ramp and about 0.2 uA during it.
+
