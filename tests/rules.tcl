@@ -57,16 +57,7 @@ proc read_case {path} {
     return $case
 }
 
-proc listed_misses {} {
-    set found {}
-    if {![file exists signoff/pending]} { return $found }
-    set fd [open signoff/pending]
-    foreach line [split [read $fd] \n] {
-        if {[regexp {^tests:(\S+)\s+\S} $line -> name]} { lappend found $name }
-    }
-    close $fd
-    return $found
-}
+source [file join $root tests pending.tcl]
 
 # ======================================================================================================================
 # Drawing and measuring

@@ -26,16 +26,7 @@ proc expectations {path} {
     return [list $figures $error]
 }
 
-proc listed_misses {} {
-    set found {}
-    if {![file exists signoff/pending]} { return $found }
-    set fd [open signoff/pending]
-    foreach line [split [read $fd] \n] {
-        if {[regexp {^tests:(\S+)\s+\S} $line -> name]} { lappend found $name }
-    }
-    close $fd
-    return $found
-}
+source [file join $root tests pending.tcl]
 
 # One ngspice run
 proc simulate {path init} {
