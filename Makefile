@@ -12,7 +12,8 @@ CORNER     ?= tt
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim syn layout extract layout-png rules cdm-core sim test tests schematics-check signoff crossings clean
+.PHONY: all netlists cosim syn layout extract layout-png rules cdm-core sim test tests schematics-check signoff crossings \
+        plots clean
 
 all: netlists cosim syn layout extract
 
@@ -128,6 +129,14 @@ crossings: all
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --samples 0 --corner $(CROSSINGS) \
 	  --out $(BUILD)/crossings | tee $(BUILD)/crossings.log || status=$$?; \
 	tclsh sweeps/crossings_doc.tcl $(BUILD)/crossings $(BUILD)/crossings.log doc/crossings.rst && exit $$status
+
+# The datasheet's curves, from runs of the benches, outside CI
+# gnuplot is installed from Debian when it is missing.
+plots: all
+	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	signoff sim signoff/hood.toml wake cdm tlp --corner tt,ss_hot --out $(BUILD)/plots/waves > $(BUILD)/plots_waves.log
+	signoff sim signoff/hood.toml trip --corner ss_cold --out $(BUILD)/plots/trip > $(BUILD)/plots_trip.log
+	tclsh sweeps/datasheet_plots.tcl $(BUILD)/plots/waves $(BUILD)/plots/trip doc
 
 clean:
 	rm -rf $(BUILD)

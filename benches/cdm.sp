@@ -33,4 +33,11 @@ xdut  vdd 0 vddg vddg_esd vref clk rst_n en pg timeout hood
 .tran 1p {t_stop} 0 10p
 
 .include benches/meas/cdm.ctl
+
+* The run's waveforms, in its own folder, from which the datasheet's curves are drawn (sweeps/datasheet_plots.tcl)
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(vdecap) v(vddg) v(vdd) i(vprobe) v(xdut.xcore.xesd.n_g)
+.endc
 .end

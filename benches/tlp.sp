@@ -43,4 +43,11 @@ xcal  cal_d cal_g 0 hood_clamp
 .tran 0.1n {t_stop} 0 0.5n
 
 .include benches/meas/tlp.ctl
+
+* The run's waveforms, in its own folder, from which the datasheet's curves are drawn (sweeps/datasheet_plots.tcl)
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(vddg) v(vdd) i(vprobe) v(xdut.xcore.xesd.n_g)
+.endc
 .end

@@ -44,4 +44,11 @@ iload  vddg 0 pwl(0 0 {t_load} 0 {t_load+100n} 20m {t_unload} 20m {t_unload+100n
 .tran 1n {t_stop}
 
 .include benches/meas/wake.ctl
+
+* The run's waveforms, in its own folder, from which the datasheet's curves are drawn (sweeps/datasheet_plots.tcl)
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(en) v(vddg) v(pg) i(vprobe) v(xdut.xcore.xesd.n_g)
+.endc
 .end

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------------------------------------------------
 * hood_seq_cosim.spice : sequencer in d_cosim, Icarus through ivlng
 * ----------------------------------------------------------------------------------------------------------------------
-* VDD and VSS are not loaded: d_cosim draws no supply current, so Iq is taken on the synthesised netlist.
+* d_cosim draws no supply current, so Iq is taken on the synthesised netlist; here only the output buffers load VDD.
 
 .subckt hood_seq VDD VSS CLK RST_N EN PG_RAW SEG_ON0 SEG_ON1 SEG_ON2 SEG_ON3 SEG_ON4 PG TIMEOUT
 
@@ -17,8 +17,18 @@ Ain [CLK RST_N EN PG_RAW] [d_clk d_rst_n d_en d_pg_raw] seq_in
 Aseq [d_pg_raw d_en d_rst_n d_clk] [d_timeout d_pg d_seg4 d_seg3 d_seg2 d_seg1 d_seg0] seq_logic
 
 * Outputs
+* A bridge's levels are fixed numbers, so no bridge drives a pin: every output reaches the macro's nets through a kit
+* buffer on VDD and VSS, whose levels follow the macro's own supply even where a bench lets VDD float. The segment
+* outputs pass a second kit buffer in hood_core, as the synthesised sequencer's flops would drive it.
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=2n t_fall=2n
-Aout [d_seg0 d_seg1 d_seg2 d_seg3 d_seg4 d_pg d_timeout] [SEG_ON0 SEG_ON1 SEG_ON2 SEG_ON3 SEG_ON4 PG TIMEOUT]
+Aout [d_seg0 d_seg1 d_seg2 d_seg3 d_seg4 d_pg d_timeout] [b_seg0 b_seg1 b_seg2 b_seg3 b_seg4 b_pg b_timeout]
 + seq_out
+xob0 SEG_ON0 b_seg0    VDD VSS sg13g2_buf_1
+xob1 SEG_ON1 b_seg1    VDD VSS sg13g2_buf_1
+xob2 SEG_ON2 b_seg2    VDD VSS sg13g2_buf_1
+xob3 SEG_ON3 b_seg3    VDD VSS sg13g2_buf_1
+xob4 SEG_ON4 b_seg4    VDD VSS sg13g2_buf_1
+xopg PG      b_pg      VDD VSS sg13g2_buf_1
+xoto TIMEOUT b_timeout VDD VSS sg13g2_buf_1
 
 .ends hood_seq

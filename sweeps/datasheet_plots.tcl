@@ -1,0 +1,146 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------------------------------------------------
+# datasheet_plots.tcl : the datasheet's curves, drawn by gnuplot from the runs of the benches
+# ----------------------------------------------------------------------------------------------------------------------
+# Usage: tclsh sweeps/datasheet_plots.tcl WAVES TRIP OUT
+#   WAVES: a signoff output folder (its spec/BENCH/CORNER folders) with wake, cdm and tlp at tt and ss_hot
+#   TRIP:  a signoff output folder with trip at ss_cold and its mismatch samples (it may be the same folder)
+#   OUT:   the folder the PNGs go to
+# The wake, cdm and tlp decks write wave.txt in their run's folder; the trip samples print error_mv. A missing file,
+# an empty waveform or an unread sample stops the script: no curve is drawn from part of a run.
+
+if {$argc != 3} {
+    puts stderr "usage: tclsh sweeps/datasheet_plots.tcl WAVES TRIP OUT"
+    exit 2
+}
+lassign $argv run trip_run out
+file mkdir $out
+
+proc fail {message} {
+    puts stderr "datasheet_plots: $message"
+    exit 1
+}
+
+# A waveform file of the run, checked for its columns and for data
+proc wave {run bench corner columns} {
+    set path [file join $run spec $bench $corner wave.txt]
+    if {![file readable $path]} { fail "no waveform $path" }
+    set fd [open $path]
+    set header [gets $fd]
+    set rows 0
+    while {[gets $fd line] >= 0} {
+        if {[llength $line] != [llength $header]} { fail "$path: a row has [llength $line] columns, not [llength $header]" }
+        incr rows
+    }
+    close $fd
+    foreach column $columns {
+        if {$column ni $header} { fail "$path has no column $column" }
+    }
+    if {$rows < 10} { fail "$path holds $rows rows" }
+    return $path
+}
+
+# The column number of a vector in a waveform file, for gnuplot
+proc col {path name} {
+    set fd [open $path]
+    set header [gets $fd]
+    close $fd
+    return [expr {[lsearch -exact $header $name] + 1}]
+}
+
+# The trip errors of the mismatch samples
+proc trip_errors {run} {
+    set dirs [lsort -dictionary [glob -nocomplain -type d [file join $run spec trip ss_cold_sample_*]]]
+    if {[llength $dirs] < 2} { fail "no mismatch samples of trip under $run" }
+    set values {}
+    foreach dir $dirs {
+        set value {}
+        set fd [open [file join $dir run.log]]
+        foreach line [split [read $fd] \n] {
+            if {[regexp {^error_mv = (\S+)$} $line -> number] && [string is double -strict $number]} { set value $number }
+        }
+        close $fd
+        if {$value eq ""} { fail "$dir: no error_mv" }
+        lappend values $value
+    }
+    return $values
+}
+
+set style {
+set terminal pngcairo size 640,420 font "DejaVu Sans,9"
+set grid lc rgb "#dddddd"
+set key top right
+}
+
+# Wake-up at tt: rail, enable and PG above, clamp current below
+set w [wave $run wake tt {v(en) v(vddg) v(pg) i(vprobe)}]
+set plots $style
+append plots "
+set output '[file join $out wake.png]'
+set multiplot layout 2,1 title 'Sequenced wake-up at tt (schematic, extracted clamp core)'
+set ylabel 'V'
+set xrange \[0:8\]
+plot '$w' using (\$1*1e6):[col $w v(vddg)] with lines lw 2 title 'VDDG', \\
+     '' using (\$1*1e6):[col $w v(en)] with lines title 'EN', \\
+     '' using (\$1*1e6):[col $w v(pg)] with lines title 'PG'
+set xlabel 'time (us)'
+set ylabel 'into VDDG\\_ESD (uA)'
+plot '$w' using (\$1*1e6):(column([col $w i(vprobe)])*1e6) with lines lw 2 title 'clamp core'
+unset multiplot
+"
+
+# CDM-like and TLP-like pulses on the extracted core, tt and ss_hot
+foreach {bench title span scale unit rail} {
+    cdm "2 A CDM-like pulse into the unpowered rail" 15 1e9 ns v(vdecap)
+    tlp "1.33 A, 100 ns TLP-like pulse into the unpowered rail" 300 1e9 ns v(vddg)
+} {
+    set tt [wave $run $bench tt [list $rail i(vprobe)]]
+    set sh [wave $run $bench ss_hot [list $rail i(vprobe)]]
+    append plots "
+set output '[file join $out $bench.png]'
+set multiplot layout 2,1 title '$title (extracted clamp core)'
+unset xlabel
+set xrange \[0:$span\]
+set ylabel '[expr {$bench eq "cdm" ? "decap (V)" : "rail (V)"}]'
+plot '$tt' using (\$1*$scale):[col $tt $rail] with lines lw 2 title 'tt', \\
+     '$sh' using (\$1*$scale):[col $sh $rail] with lines lw 2 title 'ss\\_hot'
+set xlabel 'time ($unit)'
+set ylabel 'clamp current (A)'
+plot '$tt' using (\$1*$scale):[col $tt i(vprobe)] with lines lw 2 title 'tt', \\
+     '$sh' using (\$1*$scale):[col $sh i(vprobe)] with lines lw 2 title 'ss\\_hot'
+unset multiplot
+"
+}
+
+# Trip error over the mismatch samples at ss_cold, in 1 mV bins
+set errors [trip_errors $trip_run]
+set data [file join $out trip_errors.dat]
+set fd [open $data w]
+puts $fd [join $errors \n]
+close $fd
+set bins {}
+foreach error $errors { dict incr bins [expr {int(floor($error))}] }
+set tallest [tcl::mathfunc::max {*}[dict values $bins]]
+append plots "
+set output '[file join $out trip.png]'
+set title 'Power-good trip less 0.9 VDD, [llength $errors] mismatch samples at ss\\_cold (schematic)'
+set xlabel 'trip error (mV)'
+set ylabel 'samples'
+set xrange \[-30:30\]
+set yrange \[0:[expr {$tallest + 2}]\]
+set boxwidth 0.9
+set style fill solid 0.6
+set arrow from -27, graph 0 to -27, graph 1 nohead lc rgb 'red'
+set arrow from 27, graph 0 to 27, graph 1 nohead lc rgb 'red'
+plot '$data' using (floor(\$1)+0.5):(1) smooth frequency with boxes title 'samples', \\
+     NaN with lines lc rgb 'red' title 'limits'
+"
+
+set fd [open "|gnuplot 2>@stderr" w]
+puts $fd $plots
+if {[catch {close $fd} message]} { fail "gnuplot: $message" }
+file delete $data
+foreach name {wake cdm tlp trip} {
+    if {![file exists [file join $out $name.png]]} { fail "gnuplot wrote no $name.png" }
+}
+puts "datasheet_plots: wake.png cdm.png tlp.png trip.png in $out, from $run and $trip_run"

@@ -60,6 +60,19 @@ low sample while only the 4 synchroniser flops, the gate's latch and one inverte
 that drives rst_n and en low in their declarations at time 0 can miss the asynchronous clear and leave the outputs
 unknown until the first edge, so a reset test must drive its inputs after time 0.
 
+**The d_cosim bridges drove fixed levels.** A dac_bridge's high level is a number, {vdd}, so with the bridges
+driving the pins PG and TIMEOUT directly the outputs did not follow the macro's own VDD in the benches that let it
+float (cdm, tlp) or ramp (mode_powerup). Every output of the cosimulated sequencer now reaches the macro's nets
+through a kit buffer (sg13g2_buf_1) on VDD and VSS, as the synthesised sequencer's flops would drive them; the
+segment outputs pass hood_core's kit buffers after these. Each stress bench was run at tt before and after
+(`signoff sim signoff/hood.toml BENCH --corner tt`, extracted core, the rest schematic): cdm vdecap_peak_v 1.40151 V
+and tlp vrail_peak_v 1.19614 V unchanged; vdd_peak_v 1.15657 to 1.15642 V (cdm) and 1.04488 to 1.04481 V (tlp);
+wake t_pg_us 3.41892 to 3.41914 and iclamp_peak_ma 0.01533 to 0.01532. In mode_powerup the outputs now rise with the
+supply to 0.19 V (1 us ramp) and 0.30 V (20 ns ramp) before the buffers' NMOS holds them, under the bench's half-supply
+threshold; before, they sat at 0 V, which no CMOS output does. The header gates' lag behind VDD grew from 216 to 228 mV
+and from 333 to 351 mV, through the second buffer, and the rail's peak from 3.07 to 3.15 mV; mode_powerup still has
+0 failures.
+
 ## 5. Benches
 
 **The iq transient stopped on the clock.** With the bench clock fed to a kit buffer through 50 ohm, the transient
