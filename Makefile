@@ -13,7 +13,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists cosim syn layout extract layout-png rules cdm-core sim test tests schematics-check signoff crossings \
-        plots clean
+        plots seqtb flow clean
 
 all: netlists cosim syn layout extract
 
@@ -91,6 +91,14 @@ cdm-core: all
 	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
 	grep -h '^row cdm_core' $(BUILD)/cdm_core_*.log; exit $$status
 
+# The sequencer's bench around the model and its reset test on the synthesised netlist
+seqtb: syn
+	tclsh tb/seqtb.tcl $(BUILD)/seqtb
+
+# The sequencer through the kit's OpenROAD flow; its layout and views stay in build/flow
+flow:
+	tclsh flow/hood_seq_flow.tcl $(BUILD)/flow
+
 # One bench at one corner
 sim: all
 	signoff sim signoff/hood.toml $(BENCH) --corner $(CORNER)
@@ -101,6 +109,8 @@ test: tests signoff
 tests: schematics-check rules cdm-core
 	tclsh tests/run.tcl
 	tclsh tests/rules.tcl
+	tclsh tests/seqtb.tcl
+	tclsh tests/model.tcl
 
 # The generated schematics must equal their generator's output.
 schematics-check:

@@ -1,0 +1,51 @@
+HOOD model bench: trickle segments S0a and S0b
+* ----------------------------------------------------------------------------------------------------------------------
+* trickle.sp : ballast currents against the rail, off-state leakage, rail capacitance and turn-on edge of the trickle
+* ----------------------------------------------------------------------------------------------------------------------
+* model_inc.spice (written by run.tcl in the run folder) holds the corner's models and the cells.
+* The switches are driven as in hood_core: each ON through a kit buffer on VDD.
+.include model_inc.spice
+.csparam vnom={vdd}
+
+vsup  vdd  0 {vdd}
+va    ona_src 0 0
+vb    onb_src 0 0
+xbufa ona ona_src vdd 0 sg13g2_buf_2
+xbufb onb onb_src vdd 0 sg13g2_buf_2
+vrail rail 0 0
+xdut  vdd 0 rail ona onb hood_seg_trickle
+
+.control
+* The current into the rail, i(vrail), against the rail voltage, 5 mV apart
+alter va dc = $&vnom
+dc vrail 0 $&vnom 5m
+wrdata trickle_s0a.dat i(vrail)
+alter va dc = 0
+alter vb dc = $&vnom
+dc vrail 0 $&vnom 5m
+wrdata trickle_s0b.dat i(vrail)
+alter vb dc = 0
+dc vrail 0 $&vnom 5m
+wrdata trickle_off.dat i(vrail)
+
+* Capacitance on the rail pin, both switches off, rail at half the supply: the imaginary part at 100 MHz
+let vhalf = vnom/2
+alter vrail dc = $&vhalf
+alter vrail ac = 1
+ac lin 1 100meg 100meg
+let c_trk = -imag(i(vrail))/(2*pi*100e6)
+print c_trk
+alter vrail ac = 0
+alter vrail dc = 0
+
+* S0a's turn-on edge into a grounded rail: ON_A's source rises at 10 ns (mid-edge 10.05 ns); S0b has the same driver
+alter @va[pwl] = [ 0 0 10n 0 10.1n $&vnom ]
+tran 5p 60n
+meas tran ia_end find i(vrail) at=55n
+let i10 = 0.1*ia_end
+let i90 = 0.9*ia_end
+meas tran ta_10 when i(vrail)=$&i10 rise=1
+meas tran ta_90 when i(vrail)=$&i90 rise=1
+print ia_end ta_10 ta_90
+.endc
+.end

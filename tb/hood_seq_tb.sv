@@ -1,0 +1,889 @@
+// ---------------------------------------------------------------------------------------------------------------------
+// hood_seq_tb.sv : self-checking bench of the sequencer around the analog core's real-number model
+// ---------------------------------------------------------------------------------------------------------------------
+// The sequencer (rtl/hood_seq.sv, with the kit's clock gate) drives the model's segment inputs; pg_raw comes from the
+// model, or is driven directly for exact sample patterns. A monitor judges every clock edge and every fall of EN or
+// RST_N against the sequence's rules, stated at the ports:
+//   - pg_raw is sampled on falling edges through two flops, cleared while EN or RST_N is low; each sample is used at
+//     the next rising edge. Samples count only while S0a is on (the first gated edge leaves OFF and uses none).
+//   - S0a within 3 cycles of EN (and RST_N) high; S0b 25 cycles after S0a; S1 on the 4th consecutive high sample,
+//     not before; S2, S3 and PG 5 cycles apart.
+//   - FAULT (TIMEOUT, every segment and PG off) exactly at 250 cycles from S0a without S1, or on the 8th consecutive
+//     low sample from S1 on, and at no other edge; TIMEOUT then held until EN or RST_N falls.
+//   - EN or RST_N low clears every output at once, with no clock edge; no output is unknown at any check.
+// Each case prints what it checks; a failed check prints its message once per case and counts one failure.
+// The bench ends with the number of cases run, the failed ones' messages and the failure count.
+// It is run twice (tb/seqtb.tcl): WITH_MODEL = 1 runs the cases on the model; WITH_MODEL = 0 runs the cases that
+// drive pg_raw directly, without the model, whose fixed-step rail would only slow them.
+`timescale 1ns / 1ps
+
+module hood_seq_tb #(
+    parameter bit WITH_MODEL = 1'b1
+);
+
+    // -----------------------------------------------------------------------------------------------------------------
+    // Conditions
+    // -----------------------------------------------------------------------------------------------------------------
+    localparam real T_CLK   = 40.0;            // 25 MHz
+    localparam real T_PHASE = 0.013;           // clock edges off the model's time grid, so no sample races pg_raw
+    localparam real K_DIV   = 0.6;             // divider ratio
+    localparam real VDD_NOM = 1.2;
+    localparam real T_MODEL = 4.0;             // the model's fixed step, ns: a tenth of a clock (see below)
+
+    // The sequence's counts, in clock cycles
+    localparam int N_S0B      = 25;
+    localparam int N_DEADLINE = 250;
+    localparam int N_STEP     = 5;
+    localparam int N_HOLD     = 4;
+    localparam int N_LOSS     = 8;
+
+    // Outputs as one word, {TIMEOUT, PG, SEG_ON[4:0]}, in each state of the sequence
+    localparam logic [6:0] O_OFF   = 7'b0000000;
+    localparam logic [6:0] O_RAMP  = 7'b0000001;
+    localparam logic [6:0] O_WAIT  = 7'b0000011;
+    localparam logic [6:0] O_STEP1 = 7'b0000111;
+    localparam logic [6:0] O_STEP2 = 7'b0001111;
+    localparam logic [6:0] O_STEP3 = 7'b0011111;
+    localparam logic [6:0] O_ON    = 7'b0111111;
+    localparam logic [6:0] O_FAULT = 7'b1000000;
+
+    localparam int S_OFF = 0, S_RAMP = 1, S_WAIT = 2, S_STEP1 = 3, S_STEP2 = 4, S_STEP3 = 5, S_ON = 6, S_FAULT = 7;
+
+    function automatic logic [6:0] outs_of(input int st);
+        case (st)
+            S_RAMP:  return O_RAMP;
+            S_WAIT:  return O_WAIT;
+            S_STEP1: return O_STEP1;
+            S_STEP2: return O_STEP2;
+            S_STEP3: return O_STEP3;
+            S_ON:    return O_ON;
+            S_FAULT: return O_FAULT;
+            default: return O_OFF;
+        endcase
+    endfunction
+
+    function automatic string name_of(input int st);
+        case (st)
+            S_RAMP:  return "RAMP";
+            S_WAIT:  return "WAIT";
+            S_STEP1: return "STEP1";
+            S_STEP2: return "STEP2";
+            S_STEP3: return "STEP3";
+            S_ON:    return "ON";
+            S_FAULT: return "FAULT";
+            default: return "OFF";
+        endcase
+    endfunction
+
+    // The state the outputs show
+    function automatic string state_of(input logic [6:0] o);
+        for (int st = S_RAMP; st <= S_FAULT; st++)
+            if (o === outs_of(st)) return name_of(st);
+        if (o === O_OFF) return "OFF";
+        return $sformatf("none (%b)", o);
+    endfunction
+
+    // -----------------------------------------------------------------------------------------------------------------
+    // Clock: a free-running 25 MHz that a case can stop at either level
+    // -----------------------------------------------------------------------------------------------------------------
+    logic clk = 1'b0;
+    bit   clk_run = 1'b1;
+    int   clk_edges = 0;
+
+    initial begin
+        #(T_PHASE);
+        forever begin
+            #(T_CLK / 2.0);
+            if (clk_run) begin
+                clk = ~clk;
+                clk_edges++;
+            end
+        end
+    end
+
+    // -----------------------------------------------------------------------------------------------------------------
+    // Sequencer and model
+    // -----------------------------------------------------------------------------------------------------------------
+    logic       rst_n, en;             // unknown until the bench's first reset
+    logic       pg_drive = 1'b0;       // pg_raw when driven directly
+    bit         use_model = 1'b0;
+    wire        pg_model, pg_raw;
+    wire  [4:0] seg_on;
+    wire        pg, timeout;
+    wire  [6:0] outs = {timeout, pg, seg_on};
+
+    real vdd = VDD_NOM, vss = 0.0, vref = 0.9 * K_DIV * VDD_NOM, i_load = 0.0, g_load = 0.0;
+    real vddg, vddg_esd, i_clamp, i_vdd;
+
+    assign pg_raw = use_model ? pg_model : pg_drive;
+
+    hood_seq dut (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .en      (en),
+        .pg_raw  (pg_raw),
+        .seg_on  (seg_on),
+        .pg      (pg),
+        .timeout (timeout)
+    );
+
+    // The model at the typical corner with the bench decap, on a 4 ns step: its backward-Euler rail stays stable
+    // across a segment's 0.5 ns time constant, pg_raw is placed to a tenth of a clock, and the cases run in seconds
+    // rather than the minutes of the model's 1 ns default.
+    if (WITH_MODEL) begin : analog
+        hood_rnm #(.T_STEP(T_MODEL)) core (
+            .VDD      (vdd),
+            .VSS      (vss),
+            .VDDG     (vddg),
+            .VDDG_ESD (vddg_esd),
+            .VREF     (vref),
+            .SEG_ON0  (seg_on[0]),
+            .SEG_ON1  (seg_on[1]),
+            .SEG_ON2  (seg_on[2]),
+            .SEG_ON3  (seg_on[3]),
+            .SEG_ON4  (seg_on[4]),
+            .PG_RAW   (pg_model),
+            .I_LOAD   (i_load),
+            .G_LOAD   (g_load),
+            .I_CLAMP  (i_clamp),
+            .I_VDD    (i_vdd)
+        );
+    end else begin : no_analog
+        assign pg_model = 1'b0;
+    end
+
+    // -----------------------------------------------------------------------------------------------------------------
+    // Cases and failures
+    // -----------------------------------------------------------------------------------------------------------------
+    string case_name = "power-up";
+    string where = "";                 // the state a looped case is in, for its messages
+    string case_msgs[$];               // messages of the running case, each counted once
+    string failed[$];                  // every failed check, with its case
+    int    cases_run = 0, failures = 0, unknown_checks = 0;
+    int    case_failures = 0;
+
+    function automatic void fail(input string what);
+        string msg;
+        if (where == "") msg = what;
+        else             msg = {"in ", where, ": ", what};
+        foreach (case_msgs[i])
+            if (case_msgs[i] == msg) return;
+        case_msgs.push_back(msg);
+        failed.push_back({case_name, ": ", msg});
+        failures++;
+        case_failures++;
+        $display("FAIL  %s: %s (at %0.3f ns)", case_name, msg, $realtime);
+    endfunction
+
+    function automatic void check(input bit ok, input string what);
+        if (!ok) fail(what);
+    endfunction
+
+    // First rise of each output bit and of pg_raw in the running case, -1 if none
+    realtime t_rise [0:7];
+    logic [6:0] seen;                  // every output seen high at a clock-edge check in the case
+
+    task automatic begin_case(input string name, input string what);
+        case_name = name;
+        where = "";
+        case_msgs.delete();
+        case_failures = 0;
+        cases_run++;
+        seen = 7'b0;
+        for (int i = 0; i < 8; i++) t_rise[i] = -1.0;
+        $display("case  %s: %s (from %0.1f us)", name, what, $realtime / 1000.0);
+    endtask
+
+    task automatic end_case;
+        where = "";
+        $display("%s  %s", case_failures ? "FAILED" : "passed", case_name);
+    endtask
+
+    // -----------------------------------------------------------------------------------------------------------------
+    // Monitor
+    // -----------------------------------------------------------------------------------------------------------------
+    bit  monitor_on = 1'b0;
+    wire clear_n = en & rst_n;
+
+    // pg_raw as the sequencer samples it
+    logic smp1 = 1'b0, smp2 = 1'b0;
+
+    always @(negedge clk or negedge clear_n)
+        if (!clear_n) {smp2, smp1} <= 2'b00;
+        else          {smp2, smp1} <= {smp1, pg_raw};
+
+    // Rising edges since EN and RST_N were both high, since S0a, S1, S2 and S3 rose; -1 when not running
+    int since_en = -1, since_s0 = -1, since_s1 = -1, since_s2 = -1, since_s3 = -1;
+    int hi_run = 0, lo_run = 0;        // consecutive high and low samples used while S0a is on
+
+    always @(posedge clear_n) since_en = 0;
+
+    always @(negedge clear_n) begin
+        since_en = -1;
+        since_s0 = -1;
+        since_s1 = -1;
+        since_s2 = -1;
+        since_s3 = -1;
+        hi_run   = 0;
+        lo_run   = 0;
+    end
+
+    always @(posedge pg_raw) if (t_rise[7] < 0.0) t_rise[7] = $realtime;
+
+    // One step forward in the sequence
+    function automatic bit next_step(input logic [6:0] b, input logic [6:0] a);
+        case (b)
+            O_OFF:   return a == O_RAMP;
+            O_RAMP:  return a == O_WAIT;
+            O_WAIT:  return a == O_STEP1;
+            O_STEP1: return a == O_STEP2;
+            O_STEP2: return a == O_STEP3;
+            O_STEP3: return a == O_ON;
+            default: return 1'b0;
+        endcase
+    endfunction
+
+    function automatic bit ordered(input logic [4:0] s);
+        return s == 5'b00000 || s == 5'b00001 || s == 5'b00011 || s == 5'b00111 || s == 5'b01111 || s == 5'b11111;
+    endfunction
+
+    // b: outputs just before the edge; a: 1 ns after; used: the pg_raw sample the edge uses
+    function automatic void judge_edge(input logic [6:0] b, input logic [6:0] a, input logic used);
+        bit deadline, loss;
+
+        if (since_en >= 0) since_en++;
+        if (since_s0 >= 0) since_s0++;
+        if (since_s1 >= 0) since_s1++;
+        if (since_s2 >= 0) since_s2++;
+        if (since_s3 >= 0) since_s3++;
+        if (b[0] !== 1'b1) begin
+            hi_run = 0;
+            lo_run = 0;
+        end else if (used) begin
+            hi_run++;
+            lo_run = 0;
+        end else begin
+            lo_run++;
+            hi_run = 0;
+        end
+
+        if ($isunknown(a) || $isunknown(b)) begin
+            unknown_checks++;
+            fail("an output unknown (x or z) at a clock edge");
+            return;
+        end
+        seen |= a;
+        for (int i = 0; i < 7; i++)
+            if (a[i] && !b[i] && t_rise[i] < 0.0) t_rise[i] = $realtime;
+
+        if (clear_n !== 1'b1) begin
+            check(a == O_OFF, "an output on while EN or RST_N is low");
+            return;
+        end
+
+        // States
+        check(ordered(a[4:0]), "segments on out of order");
+        check(!a[6] || a[5:0] == 6'b0, "TIMEOUT with a segment or PG on");
+        check(!a[5] || a[4:0] == 5'b11111, "PG without every segment on");
+
+        // Transitions
+        deadline = b == O_WAIT && since_s0 == N_DEADLINE && hi_run < N_HOLD;
+        loss     = b[2] && !b[6] && lo_run == N_LOSS;
+        if (b[6])
+            check(a == b, "TIMEOUT not held until EN or RST_N falls");
+        else if (a[6])
+            check(deadline || loss,
+                  "FAULT without its cause (250 cycles from S0a without S1, or 8 consecutive low samples from S1)");
+        else
+            check(a == b || next_step(b, a), "an output change at a clock edge outside the sequence");
+
+        // Counts
+        if (b == O_OFF && since_en == 3)
+            check(a[0], "S0a not within 3 cycles of EN");
+        if (b == O_RAMP)
+            check((a == O_WAIT) == (since_s0 == N_S0B), "S0b not 25 cycles after S0a");
+        if (b == O_WAIT && !deadline) begin
+            if (a == O_STEP1)
+                check(hi_run >= N_HOLD, "S1 before pg_raw held 4 consecutive samples");
+            else
+                check(hi_run < N_HOLD, "S1 not on the 4th consecutive high sample of pg_raw");
+        end
+        if (deadline)
+            check(a == O_FAULT, "no TIMEOUT at the 250-cycle deadline without power-good");
+        if (b == O_STEP1 && !loss)
+            check((a == O_STEP2) == (since_s1 == N_STEP), "S2 not 5 cycles after S1");
+        if (b == O_STEP2 && !loss)
+            check((a == O_STEP3) == (since_s2 == N_STEP), "S3 not 5 cycles after S2");
+        if (b == O_STEP3 && !loss)
+            check((a == O_ON) == (since_s3 == N_STEP), "PG not 5 cycles after S3");
+        if (loss)
+            check(a == O_FAULT, "no FAULT with every segment off on the 8th consecutive low sample");
+
+        if (b == O_OFF   && a == O_RAMP)  since_s0 = 0;
+        if (b == O_WAIT  && a == O_STEP1) since_s1 = 0;
+        if (b == O_STEP1 && a == O_STEP2) since_s2 = 0;
+        if (b == O_STEP2 && a == O_STEP3) since_s3 = 0;
+    endfunction
+
+    always @(posedge clk) begin : edge_check
+        logic [6:0] b, a;
+        logic used;
+        b    = outs;                   // the flops update after this, in the edge's non-blocking region
+        used = smp2;
+        #1;
+        a    = outs;
+        if (monitor_on) judge_edge(b, a, used);
+    end
+
+    // EN or RST_N falling clears every output at once, with no clock edge.
+    always @(negedge clear_n) begin : clear_check
+        int edges;
+        edges = clk_edges;
+        #0.5;
+        if (monitor_on) begin
+            check(clk_edges == edges, "bench: a clock edge inside the clear check");
+            if ($isunknown(outs)) begin
+                unknown_checks++;
+                fail("an output unknown (x or z) after EN or RST_N fell");
+            end else
+                check(outs == O_OFF, "outputs not cleared at once when EN or RST_N fell");
+        end
+    end
+
+    // -----------------------------------------------------------------------------------------------------------------
+    // Stimulus helpers; every change is made 5 ns after a rising edge
+    // -----------------------------------------------------------------------------------------------------------------
+    task automatic step(input int n);
+        repeat (n) @(posedge clk);
+        #5;
+    endtask
+
+    // Wait up to max_cycles rising edges for the outputs to equal want
+    task automatic wait_outs(input logic [6:0] want, input int max_cycles, input string what, output bit ok);
+        ok = 1'b0;
+        for (int i = 0; i < max_cycles; i++) begin
+            step(1);
+            if (outs === want) begin
+                ok = 1'b1;
+                break;
+            end
+        end
+        if (!ok) fail({what, " not reached"});
+    endtask
+
+    // From sleep, pg_raw driven directly, to the given state (OFF: EN just raised; FAULT through 8 low samples in ON)
+    task automatic wake_direct(input int st, output bit ok);
+        use_model = 1'b0;
+        pg_drive  = 1'b0;
+        en        = 1'b1;
+        ok        = 1'b1;
+        if (st == S_OFF) return;
+        wait_outs(O_RAMP, 4, "S0a after EN", ok);
+        if (!ok || st == S_RAMP) return;
+        wait_outs(O_WAIT, N_S0B + 2, "S0b", ok);
+        if (!ok || st == S_WAIT) return;
+        pg_drive = 1'b1;
+        wait_outs(O_STEP1, N_HOLD + 4, "S1", ok);
+        if (!ok || st == S_STEP1) return;
+        wait_outs(O_STEP2, N_STEP + 1, "S2", ok);
+        if (!ok || st == S_STEP2) return;
+        wait_outs(O_STEP3, N_STEP + 1, "S3", ok);
+        if (!ok || st == S_STEP3) return;
+        wait_outs(O_ON, N_STEP + 1, "PG", ok);
+        if (!ok || st == S_ON) return;
+        pg_drive = 1'b0;
+        wait_outs(O_FAULT, N_LOSS + 4, "FAULT", ok);
+    endtask
+
+    task automatic sleep(input int n);
+        en = 1'b0;
+        rst_n = 1'b1;
+        step(n);
+    endtask
+
+    // Empty the rail with EN low: 1 ohm for 8 cycles
+    task automatic discharge;
+        en = 1'b0;
+        g_load = 1.0;
+        step(8);
+        g_load = 0.0;
+        i_load = 0.0;
+        step(2);
+    endtask
+
+    // Wake on the model from an empty rail; returns when PG or TIMEOUT rises, or after max_cycles
+    task automatic wake_model(input int max_cycles, output realtime t_en);
+        discharge();
+        use_model = 1'b1;
+        en = 1'b1;
+        t_en = $realtime;
+        for (int i = 0; i < max_cycles; i++) begin
+            step(1);
+            if (pg === 1'b1 || timeout === 1'b1) break;
+        end
+    endtask
+
+    // Random numbers from a fixed seed (xorshift32)
+    int unsigned seed = 32'h5eed_0001;
+
+    function automatic int unsigned rnd(input int unsigned range);
+        seed ^= seed << 13;
+        seed ^= seed >> 17;
+        seed ^= seed << 5;
+        return seed % range;
+    endfunction
+
+    // -----------------------------------------------------------------------------------------------------------------
+    // Cases
+    // -----------------------------------------------------------------------------------------------------------------
+
+    // A clean wake-up on the model, 20 mA of load in ON, and sleep
+    task automatic case_wake_load_sleep;
+        realtime t_en;
+        bit ok;
+        begin_case("wake_load_sleep", {"wake-up on the model from an empty rail, 20 mA in ON, EN low: S0a at EN, ",
+                   "S0b on its count, S1..S3 after pg_raw held 4 samples, PG, all off at EN low"});
+        wake_model(300, t_en);
+        check(pg === 1'b1, "no PG");
+        check(timeout !== 1'b1, "TIMEOUT in a clean wake-up");
+        if (t_rise[0] >= 0.0) check(t_rise[0] - t_en <= 3 * T_CLK, "S0a not within 3 cycles of EN");
+        if (t_rise[5] >= 0.0) check(t_rise[5] - t_en <= 5000.0, "PG not within 5 us of EN");
+        check(t_rise[7] >= 0.0, "pg_raw never rose");
+        if (t_rise[2] >= 0.0 && t_rise[7] >= 0.0)
+            check(t_rise[2] - t_rise[7] >= N_HOLD * T_CLK, "S1 less than 4 cycles after pg_raw rose");
+        check(vddg >= 0.9 * vdd, "rail below 0.9 VDD at PG");
+        $display("      EN to S0a %0.1f ns, to pg_raw %0.1f ns, to S1 %0.1f ns, to PG %0.1f ns; rail %0.4f V",
+                 t_rise[0] - t_en, t_rise[7] - t_en, t_rise[2] - t_en, t_rise[5] - t_en, vddg);
+        i_load = 0.020;
+        step(50);
+        check(outs === O_ON, "PG or a segment lost under 20 mA");
+        check(vddg >= 0.9 * vdd, "rail below 0.9 VDD under 20 mA");
+        $display("      rail under 20 mA %0.4f V", vddg);
+        i_load = 0.0;
+        step(5);
+        en = 1'b0;
+        step(10);
+        check(outs === O_OFF, "an output on after EN fell");
+        end_case();
+    endtask
+
+    // R3: EN after a long idle is seen through the free-running synchroniser, at any phase of the clock
+    task automatic case_en_after_idle;
+        realtime t_en;
+        real     phase [0:3];
+        begin_case("en_after_idle", "EN after 10 us idle at four phases of the clock: S0a within 3 cycles");
+        phase[0] = 2.0;
+        phase[1] = 14.0;
+        phase[2] = 23.0;
+        phase[3] = 37.0;
+        for (int k = 0; k < 4; k++) begin
+            where = $sformatf("phase %0.0f ns", phase[k]);
+            sleep(1);
+            step(250);                 // 10 us idle, clock running, EN low
+            @(posedge clk);
+            #(phase[k]);
+            en = 1'b1;
+            t_en = $realtime;
+            while (seg_on[0] !== 1'b1 && $realtime - t_en < 10 * T_CLK) #1;
+            check($realtime - t_en <= 3 * T_CLK + 1.0, "S0a not within 3 cycles of EN after idle");
+            $display("      EN %0.0f ns after an edge: S0a %0.1f ns later", phase[k], $realtime - t_en);
+            step(2);
+        end
+        sleep(3);
+        end_case();
+    endtask
+
+    // R3: the clock stopped in each state, then EN (or RST_N) low, clears every output with no clock edge
+    task automatic case_stopped_clock(input bit by_reset);
+        bit ok, level;
+        int edges;
+        begin_case(by_reset ? "stopped_clock_rst" : "stopped_clock_en",
+                   by_reset ? "clock stopped in each state, then RST_N low: every output off with no clock edge"
+                            : {"clock stopped in each state, then EN low: every output off with no clock edge, ",
+                              "TIMEOUT cleared"});
+        for (int st = S_OFF; st <= S_FAULT; st++) begin
+            where = name_of(st);
+            level = st % 2;            // stopped high in RAMP, STEP1, STEP3 and FAULT, low in the others
+            sleep(3);
+            wake_direct(st, ok);
+            if (!ok) continue;
+            if (st == S_RAMP || st == S_WAIT) step(3);
+            if (level) @(posedge clk); else @(negedge clk);
+            #5;
+            clk_run = 1'b0;
+            edges = clk_edges;
+            #500;
+            check(outs === outs_of(st), "outputs changed while the clock was stopped");
+            if (by_reset) rst_n = 1'b0; else en = 1'b0;
+            #1;
+            check(outs === O_OFF, "outputs not cleared with the clock stopped");
+            #500;
+            check(outs === O_OFF, "outputs not held off with the clock stopped");
+            check(clk_edges == edges, "bench: a clock edge while stopped");
+            // Released with the clock stopped: after EN low nothing starts; after RST_N low the sequence
+            // restarts from S0a.
+            rst_n = 1'b1;
+            #2;
+            clk_run = 1'b1;
+            if (by_reset) begin
+                wait_outs(O_RAMP, 4, "restart at S0a after the clock restarted", ok);
+            end else begin
+                step(10);
+                check(outs === O_OFF, "an output on after the clock restarted with EN low");
+            end
+        end
+        sleep(3);
+        end_case();
+    endtask
+
+    // R3: TIMEOUT held in FAULT whatever pg_raw does, cleared when EN falls; a wake-up works after
+    task automatic case_timeout_clears;
+        bit ok;
+        begin_case("timeout_clears", {"TIMEOUT at the deadline with pg_raw low, held while pg_raw returns, cleared ",
+                   "when EN falls, then a normal wake-up"});
+        sleep(3);
+        wake_direct(S_WAIT, ok);
+        wait_outs(O_FAULT, N_DEADLINE, "TIMEOUT at the deadline", ok);
+        check(since_s0 == N_DEADLINE, "TIMEOUT not 250 cycles after S0a");
+        pg_drive = 1'b1;
+        step(100);
+        check(outs === O_FAULT, "TIMEOUT not held while pg_raw is high");
+        en = 1'b0;
+        #1;
+        check(outs === O_OFF, "TIMEOUT not cleared when EN fell");
+        step(5);
+        wake_direct(S_ON, ok);
+        sleep(3);
+        end_case();
+    endtask
+
+    // R3: an EN pulse shorter than a clock from sleep, or an RST_N pulse shorter than a clock in reset with EN high,
+    // starts nothing and leaves no state behind.
+    task automatic case_pulse_high(input bit by_reset);
+        bit ok;
+        string pin;
+        pin = by_reset ? "RST_N" : "EN";
+        begin_case(by_reset ? "rst_pulse_high" : "en_pulse_high",
+                   {pin, " high for 15 ns ", by_reset ? "in reset with EN high" : "from sleep",
+                    ", across a rising edge and between rising edges: nothing starts (the pulse never passes both ",
+                    "synchroniser flops); a lasting ", pin, " then wakes normally"});
+        sleep(5);
+        if (by_reset) begin
+            rst_n = 1'b0;
+            en = 1'b1;
+            step(5);
+        end
+        // Across a rising edge: 10 ns before it to 5 ns after
+        @(posedge clk);
+        #30;
+        if (by_reset) rst_n = 1'b1; else en = 1'b1;
+        #15;
+        if (by_reset) rst_n = 1'b0; else en = 1'b0;
+        step(20);
+        check(seen == O_OFF && outs === O_OFF, "an output rose after a pulse across one rising edge");
+        // Between rising edges
+        #10;
+        if (by_reset) rst_n = 1'b1; else en = 1'b1;
+        #15;
+        if (by_reset) rst_n = 1'b0; else en = 1'b0;
+        step(20);
+        check(seen == O_OFF && outs === O_OFF, "an output rose after a pulse between rising edges");
+        rst_n = 1'b1;
+        wake_direct(S_ON, ok);
+        sleep(3);
+        end_case();
+    endtask
+
+    // R3: EN or RST_N low for less than a clock in each state clears every output at once; the sequence then
+    // restarts from S0a and runs to PG, with no partial or stuck state.
+    task automatic case_pulse_low(input bit by_reset);
+        bit ok;
+        begin_case(by_reset ? "rst_pulse_low" : "en_pulse_low",
+                   {by_reset ? "RST_N" : "EN", " low for 15 ns in each state: every output cleared at once, then a ",
+                    "restart from S0a to PG"});
+        for (int st = S_OFF; st <= S_FAULT; st++) begin
+            where = name_of(st);
+            sleep(3);
+            wake_direct(st, ok);
+            if (!ok) continue;
+            step(2);
+            if (by_reset) rst_n = 1'b0; else en = 1'b0;
+            #1;
+            check(outs === O_OFF, "outputs not cleared by the short pulse");
+            #14;
+            rst_n = 1'b1;
+            en = 1'b1;
+            pg_drive = 1'b1;
+            wait_outs(O_RAMP, 4, "restart at S0a", ok);
+            if (ok) wait_outs(O_ON, N_S0B + N_HOLD + 3 * N_STEP + 4, "PG after the restart", ok);
+        end
+        sleep(3);
+        end_case();
+    endtask
+
+    // R3: EN low in every state, clock running
+    task automatic case_en_low_every_state;
+        bit ok;
+        begin_case("en_low_every_state", {"EN low in each state with the clock running: every output off at once ",
+                   "and held off"});
+        for (int st = S_OFF; st <= S_FAULT; st++) begin
+            where = name_of(st);
+            sleep(3);
+            wake_direct(st, ok);
+            if (!ok) continue;
+            step(2);
+            en = 1'b0;
+            step(20);
+            check(outs === O_OFF, "an output on after EN fell");
+        end
+        where = "";
+        end_case();
+    endtask
+
+    // R5: a shorted rail from EN on the model
+    task automatic case_short_from_en;
+        realtime t_en;
+        begin_case("short_from_en", {"rail shorted (10 S) from before EN, on the model: TIMEOUT at the 250-cycle ",
+                   "deadline, main segments never on"});
+        discharge();
+        g_load = 10.0;
+        step(2);
+        use_model = 1'b1;
+        en = 1'b1;
+        t_en = $realtime;
+        for (int i = 0; i < N_DEADLINE + 10 && timeout !== 1'b1; i++) step(1);
+        check(timeout === 1'b1, "no TIMEOUT");
+        check(since_s0 == N_DEADLINE, "TIMEOUT not at the 250-cycle deadline");
+        check(seen[4:2] == 3'b000, "a main segment on into a shorted rail");
+        check(seen[5] == 1'b0, "PG on a shorted rail");
+        $display("      TIMEOUT %0.1f ns after EN, %0d cycles after S0a; rail %0.4f V; pg_raw ever high: %0d",
+                 t_rise[6] - t_en, since_s0, vddg, t_rise[7] >= 0.0);
+        step(20);
+        check(outs === O_FAULT, "TIMEOUT not held with every segment off");
+        en = 1'b0;
+        #1;
+        check(outs === O_OFF, "TIMEOUT not cleared when EN fell");
+        g_load = 0.0;
+        step(3);
+        end_case();
+    endtask
+
+    // R5: 20 mA of load from mid-ramp on the model
+    task automatic case_load_ramp;
+        realtime t_en;
+        begin_case("load_ramp", {"20 mA from mid-ramp, on the model: S1 only after pg_raw held 4 samples; ",
+                   "PG or TIMEOUT at last"});
+        discharge();
+        use_model = 1'b1;
+        en = 1'b1;
+        t_en = $realtime;
+        step(30);                      // 1.2 us: the trickle ramp half way
+        $display("      rail %0.4f V when the load starts", vddg);
+        i_load = 0.020;
+        for (int i = 0; i < N_DEADLINE + 10 && pg !== 1'b1 && timeout !== 1'b1; i++) step(1);
+        check(pg === 1'b1 || timeout === 1'b1, "neither PG nor TIMEOUT by the deadline");
+        $display("      ended in %s %0.1f ns after EN; rail %0.4f V; S1 seen %0d",
+                 state_of(outs), pg === 1'b1 ? t_rise[5] - t_en : t_rise[6] - t_en, vddg, seen[2]);
+        i_load = 0.0;
+        sleep(3);
+        end_case();
+    endtask
+
+    // R5: loss of power-good in ON on the model, by a short or an overload
+    task automatic case_loss_in_on(input string name, input string what, input real g, input real i);
+        realtime t_en, t_load, t_low;
+        begin_case(name, {what, " in ON, on the model: FAULT after exactly 8 low samples, every segment off, ",
+                   "TIMEOUT held until EN falls"});
+        wake_model(300, t_en);
+        check(pg === 1'b1, "no PG before the fault");
+        step(5);
+        g_load = g;
+        i_load = i;
+        t_load = $realtime;
+        t_low = -1.0;
+        for (int k = 0; k < 40 && timeout !== 1'b1; k++) begin
+            step(1);
+            if (t_low < 0.0 && pg_raw === 1'b0) t_low = $realtime;
+        end
+        check(t_low >= 0.0, "pg_raw never fell (the fault did not pull the rail below the trip)");
+        check(timeout === 1'b1, "no FAULT");
+        $display("      FAULT %0.1f ns after the fault's start; rail %0.4f V", t_rise[6] - t_load, vddg);
+        g_load = 0.0;
+        i_load = 0.0;
+        step(50);
+        check(outs === O_FAULT, "TIMEOUT not held with every segment off");
+        en = 1'b0;
+        #1;
+        check(outs === O_OFF, "TIMEOUT not cleared when EN fell");
+        step(3);
+        end_case();
+    endtask
+
+    // pg_raw chatter driven directly, one sample a cycle: runs of 1 to 3 highs in WAIT, then 4; runs of 1 to 7 lows
+    // in ON, then 8
+    task automatic case_chatter_runs;
+        bit ok;
+        begin_case("chatter_runs", {"pg_raw runs of 1 to 3 high samples in WAIT give no S1, the 4th gives S1; runs ",
+                   "of 1 to 7 low samples in ON give no FAULT, the 8th gives FAULT"});
+        sleep(3);
+        wake_direct(S_WAIT, ok);
+        for (int n = 1; n <= 3; n++) begin
+            pg_drive = 1'b1;
+            step(n);
+            pg_drive = 1'b0;
+            step(1);
+        end
+        step(3);
+        check(outs === O_WAIT, "S1 on fewer than 4 high samples");
+        pg_drive = 1'b1;
+        wait_outs(O_STEP1, N_HOLD + 3, "S1 after 4 high samples", ok);
+        wait_outs(O_ON, 3 * N_STEP + 2, "PG", ok);
+        for (int n = 1; n <= 7; n++) begin
+            pg_drive = 1'b0;
+            step(n);
+            pg_drive = 1'b1;
+            step(1);
+        end
+        step(3);
+        check(outs === O_ON, "PG lost on fewer than 8 low samples");
+        pg_drive = 1'b0;
+        wait_outs(O_FAULT, N_LOSS + 3, "FAULT after 8 low samples", ok);
+        sleep(3);
+        end_case();
+    endtask
+
+    // pg_raw chatter driven directly at random times, edges anywhere in the cycle, in WAIT and in ON
+    task automatic case_chatter_random;
+        bit ok;
+        int toggles;
+        begin_case("chatter_random", {"pg_raw toggled at random times (fixed seed), 3 to 112 ns apart, in WAIT and ",
+                   "in ON: every S1 and FAULT judged against the samples"});
+        for (int round = 0; round < 6; round++) begin
+            where = $sformatf("round %0d", round);
+            sleep(3);
+            wake_direct(round < 3 ? S_WAIT : S_ON, ok);
+            if (!ok) continue;
+            toggles = 0;
+            for (int k = 0; k < 250 && timeout !== 1'b1; k++) begin
+                // Highs and lows of similar length in WAIT; lows a little longer in ON, so the filter nears 8
+                #(3 + rnd(round < 3 ? 90 : (pg_drive ? 60 : 110)));
+                pg_drive = ~pg_drive;
+                toggles++;
+            end
+            $display("      %s: %0d toggles, ended in %s", where, toggles, state_of(outs));
+        end
+        sleep(3);
+        end_case();
+    endtask
+
+    // pg_raw from the model, at a load that holds the rail at the trip with a ripple on it. The load is set from the
+    // model's own header: its resistance in ON from two loads, its trickle conductance from I_VDD in WAIT.
+    task automatic case_chatter_model;
+        realtime t_en;
+        real v0, v1, r_on, v_trip, i_trip, i_ripple, g_trickle;
+        int toggles;
+        bit ok;
+        logic last;
+        begin_case("chatter_model", {"the model's pg_raw chattering around the trip in ON (load at the trip with a ",
+                   "square ripple) and through the trip on the trickle ramp: judged against the samples"});
+        v_trip = vref / K_DIV;
+
+        // ON: +-20 mV of ripple about the trip in 130 ns halves (about 3 samples), then the rail under the trip for
+        // 455 ns of every 494 ns
+        where = "ON";
+        wake_model(300, t_en);
+        check(pg === 1'b1, "no PG before the chatter");
+        step(5);
+        v0 = vddg;
+        i_load = 0.040;
+        step(10);
+        v1 = vddg;
+        r_on = (v0 - v1) / 0.040;
+        i_trip = (v0 - v_trip) / r_on;
+        i_ripple = 0.020 / r_on;
+        $display("      ON: rail %0.4f V unloaded, header %0.3f ohm, trip at %0.1f mA", v0, r_on, 1e3 * i_trip);
+        toggles = 0;
+        last = pg_raw;
+        for (int k = 0; k < 1500 && timeout !== 1'b1; k++) begin
+            if (k < 1000) i_load = i_trip + (((k / 10) % 2) ? -i_ripple : i_ripple);
+            else          i_load = i_trip + ((((k - 1000) % 38) < 35) ? i_ripple : -i_ripple);
+            #13;
+            if (pg_raw !== last) toggles++;
+            last = pg_raw;
+        end
+        $display("      ON: %0d pg_raw changes; ended in %s", toggles, state_of(outs));
+        check(toggles >= 10, "pg_raw did not chatter at the trip");
+        i_load = 0.0;
+        sleep(3);
+
+        // Trickle ramp: the load switched between 0 and twice the current that holds the trickle-fed rail at the
+        // trip, on when the rail is 10 mV over the trip and off 10 mV under it, so the rail swings across the trip
+        // in runs of about one to three samples
+        where = "WAIT";
+        discharge();
+        use_model = 1'b1;
+        en = 1'b1;
+        wait_outs(O_WAIT, N_S0B + 5, "S0b", ok);
+        step(2);
+        g_trickle = i_vdd / (vdd - vddg);
+        i_trip = g_trickle * (vdd - v_trip);
+        $display("      WAIT: trickle %0.1f ohm, trip at %0.3f mA", 1.0 / g_trickle, 1e3 * i_trip);
+        toggles = 0;
+        last = pg_raw;
+        for (int k = 0; k < 1000 && timeout !== 1'b1 && seg_on[2] !== 1'b1; k++) begin
+            if (vddg > v_trip + 0.010)      i_load = 2.0 * i_trip;
+            else if (vddg < v_trip - 0.010) i_load = 0.0;
+            #13;
+            if (pg_raw !== last) toggles++;
+            last = pg_raw;
+        end
+        $display("      WAIT: %0d pg_raw changes; ended in %s", toggles, state_of(outs));
+        check(toggles >= 4, "pg_raw did not chatter at the trip");
+        i_load = 0.0;
+        sleep(3);
+        end_case();
+    endtask
+
+    // -----------------------------------------------------------------------------------------------------------------
+    // Run
+    // -----------------------------------------------------------------------------------------------------------------
+    initial begin
+        #1;
+        rst_n = 1'b0;
+        en    = 1'b0;
+        #1;
+        monitor_on = 1'b1;
+        step(3);
+        rst_n = 1'b1;
+        step(3);
+
+        if (WITH_MODEL) begin
+            case_wake_load_sleep();
+            case_short_from_en();
+            case_load_ramp();
+            case_loss_in_on("short_in_on", "rail short (10 S)", 10.0, 0.0);
+            case_loss_in_on("overload_in_on", "500 mA overload", 0.0, 0.5);
+            case_chatter_model();
+        end else begin
+            case_en_after_idle();
+            case_stopped_clock(1'b0);
+            case_stopped_clock(1'b1);
+            case_timeout_clears();
+            case_pulse_high(1'b0);
+            case_pulse_high(1'b1);
+            case_pulse_low(1'b0);
+            case_pulse_low(1'b1);
+            case_en_low_every_state();
+            case_chatter_runs();
+            case_chatter_random();
+        end
+
+        $display("");
+        foreach (failed[i]) $display("failed: %s", failed[i]);
+        $display("unknown output checks: %0d", unknown_checks);
+        $display("cases = %0d", cases_run);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
