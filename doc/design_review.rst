@@ -43,7 +43,10 @@ other blocks are schematic.
      - Medium
      - Tracking is not claimed. The lag is budgeted per corner (R1).
      - The datasheet's detector time constant and lag window, from the wake runs at each corner
-     - Open: the detector's time constant and lag window per corner come with the datasheet.
+     - Closed (doc/datasheet.rst, section 8): the model bench fits the detector's time constant on the extracted
+       core at each corner, from 159 ns (ff_hot) to 369 ns (ss_cold) at the corner's supply, and the wake runs give
+       the lag and the margin to the inverter PMOS's threshold at each corner, 0.2 V at ff_hot, the binding one
+       (signoff run of hood.toml).
    * - R3
      - An EN synchroniser behind the idle clock gate never sees EN rise, and a clock stopped after S3 leaves the
        header on when EN falls.
@@ -51,7 +54,10 @@ other blocks are schematic.
      - Synchronisers and the gate's enable on the free-running clock. EN low and RST_N low clear every segment and
        PG asynchronously, and release through the synchroniser.
      - seqtb: EN after a long idle, the clock stopped in each state, TIMEOUT clearing on EN low
-     - Open: built into rtl/hood_seq.sv; its cases come with seqtb.
+     - Closed (signoff run of hood.toml, row seq_bench, 0 failures): seqtb's cases en_after_idle (S0a on the
+       third clock edge after EN at four clock phases, after 10 us idle), stopped_clock_en and stopped_clock_rst
+       (every output clear within 1 ns of EN or RST_N low, with the clock stopped in each state) and
+       timeout_clears; the reset test finds no unknown output on the synthesised netlist (row seq_reset).
    * - R4
      - d_cosim draws no supply current, so the iq bench would read about 14 uA while 24 clocked flops make about
        30 uA.
@@ -74,14 +80,20 @@ other blocks are schematic.
        mode_short_on, all with 0 failures): into a 0.1 ohm short TIMEOUT comes 10.1 us after EN with 1.56 mA from
        the supply (averaged over 10 ns, against the trickle's 1.68 mA) and the main segments never on; a 20 mA load in the ramp holds the rail at 87 mV and times out
        with S1 off; 200 mA in ON faults 701 ns after the load; a 0.1 ohm short in ON faults in 381 ns with a 2.0 A
-       header peak. The logic cases come with seqtb.
+       header peak. Closed in logic too (row seq_bench, 0 failures): seqtb's cases short_from_en (TIMEOUT exactly
+       250 cycles after S0a, S1 to S3 never on), load_ramp, short_in_on and overload_in_on (FAULT on exactly the
+       8th low sample, TIMEOUT held until EN falls), on the model.
    * - R6
      - With open-loop steps, EN to PG is a count, so the model agrees with the transistors whatever its analog
        parameters.
      - Medium
      - The model's wake-up time is EN to pg_raw's first rise, and S1 waits for pg_raw.
      - model at each corner, clean and with a halved ballast
-     - Open: comes with the model.
+     - Closed (signoff run of hood.toml, row model_wake): the model's EN-to-pg_raw time is within 0.8% of the
+       transistors' at every corner. With S0a's ballast drawn at half its length (the planted fault
+       trickle_ballast_half) the time falls alike in both, 2.624 to 2.020 us in the model and 2.627 to 2.021 us on
+       transistors at tt, and wake_ramp fails at ff_hot with 1.36 us (signoff's fault check; the model bench run on
+       the patched copy by signoff sim).
    * - R7
      - The hold budget does not add up: 250 ns times 0.56 is 140 ns, and a balanced inverter holds N_G for only
        97 ns at ff_hot.

@@ -5,17 +5,7 @@ the lane rail VDDG through a segmented PMOS header, paced by a sequencer so that
 reports power-good, and guards the rail's decap with an RC-inverter-NMOS clamp while the lane is unpowered. Its
 main figure is the peak decap voltage, at most 2.8 V, under a 2 A charged-device-like pulse into the unpowered rail.
 
-## 1. The current-bounded wake-up
-
-A normal wake-up looks like an ESD edge to the clamp's RC detector, and the detector is least able to hold the clamp
-off while the rail is low, where the ramp is steepest and the trigger inverter is subthreshold. HOOD therefore
-starts the ramp on one trickle segment, S0a, whose rppd ballast passes at most 0.8 mA into a grounded rail at every
-corner. Should the clamp turn on, the rail falls, the detector's lag reverses and the inverter pulls the clamp gate
-back, so the clamp can never divert more than S0a supplies. A second trickle segment, S0b, speeds the ramp only once
-the rail is past about 0.5 V, and the three main segments wait until power-good has held for four clock cycles, so
-a shorted or loaded rail never meets the 4 mm of main header.
-
-## 2. Block diagram
+## 1. Block diagram
 
 ```
  VDD ──┬────────────────────────┬──────────────────────────────┐
@@ -52,27 +42,17 @@ The drawn clamp core is shown below: the MIM units at the top, the trigger below
 
 ![Clamp core layout](doc/hood_esd_layout.png)
 
-## 3. Ports
-
-| Port | Kind | Description |
-|---|---|---|
-| VDD, VSS | supply | always-on supply, 1.08 to 1.32 V, 0 to 105 C |
-| VDDG | gated supply | lane rail, header output and divider input |
-| VDDG_ESD | gated supply | the clamp core's rail pin, joined to VDDG by the rail metal |
-| VREF | analog in | reference, 0.9 x 0.6 x VDD through 10 kohm |
-| CLK | in | 25 MHz clock |
-| RST_N, EN | in | asynchronous active-low reset; wake request |
-| PG | out | power-good, registered |
-| TIMEOUT | out | fault: no power-good 250 cycles after EN, or power-good lost 8 cycles after S1; every segment off, held until EN falls |
-
-## 4. Results
+## 2. Results
 
 The table gives every row of the specification with its figure at the typical corner (tt, 1.2 V, 27 C) and the worst
-over the corners the row names. Every figure is from `signoff run signoff/hood.toml` of this tree unless the source
-says otherwise. In that configuration the clamp core is its extracted layout (capacitance only, fingers merged) and
-every other block is its schematic with estimated wire loads, so the stress rows and the clamp current are on the
-extracted core, and the rest on the schematic with the extracted core in place. Nothing is from the model, which is
-not built yet. Rows that are not built or not met stand in signoff/pending.
+over the corners the row names. Every figure is from `signoff run signoff/hood.toml` in CI (`bash .ci/run` on a fresh
+clone at commit b65b430, whose circuits, benches and logic this tree keeps, with an empty HOME) unless the source says
+otherwise; its verdict was SIGNOFF PASS, with 24 of 24 rows met and the 3 planted faults of that configuration caught.
+In that configuration the clamp core is its extracted layout (capacitance only, fingers merged) and every other block
+is its schematic with estimated wire loads, so the stress rows and the clamp current are on the extracted core, and
+the rest on the schematic with the extracted core in place. model_wake compares the real-number model with those
+transistors. The datasheet, doc/datasheet.rst, gives every row at every corner, the curves and the four limits of
+these figures.
 
 | Row | Limit | tt | Worst over the row's corners | Source |
 |---|---|---|---|---|
@@ -88,9 +68,13 @@ not built yet. Rows that are not built or not met stand in signoff/pending.
 | header_drop: 20 mA, every segment on | at most 30 mV | 10.0 mV | 14.5 mV at ss_hot | schematic, signoff run; tt by signoff sim |
 | iq: enabled, unloaded, logic on kit cells | at most 20 uA | 8.70 uA, of which the logic 2.25 uA | tt only | schematic, signoff run |
 | clamp_leak (stretch): clamp leakage | at most 50 uA | 0.18 uA | 19.0 uA at ff_hot | extracted core, signoff run; tt by signoff sim |
-| model_wake: model against transistors | at most 10% | not built | | pending |
-| seq_bench, seq_reset: sequencer bench and reset test | 0 failures, 0 unknown outputs | not built | | pending |
-| seq_route and the four slack rows: the kit's flow | 0 violations, no negative slack | not built | | pending |
+| model_wake: model against transistors, EN to pg_raw | at most 10% | 0.085% | 0.765% at ff_hot | model against schematic, signoff run |
+| seq_bench: failed checks of the sequencer's bench (17 cases) | 0 | 0 | tt only | RTL and model, signoff run |
+| seq_reset: unknown outputs after reset | 0 | 0 | tt only | synthesised netlist in Icarus, signoff run |
+| seq_route: routing violations in the kit's flow | 0 | 0 | tt only | routed layout, signoff run |
+| seq_setup_slow, seq_hold_slow: slack, 5% derate | at least 0 | 9.344 ns, 0.318 ns | the flow's slow corner | routed layout with its parasitics, signoff run |
+| seq_setup_fast, seq_hold_fast: slack, 5% derate | at least 0 | 9.739 ns, 0.093 ns | the flow's fast corner | routed layout with its parasitics, signoff run |
+| mode_short to mode_powerup: failed checks of six mode changes | 0 | 0 each | tt only | schematic, signoff run (section 2.1) |
 
 The tt figures of trip, drop and leak, whose rows name other corners, are from `signoff sim signoff/hood.toml BENCH
 --corner tt` (trip with `--samples 0`). The drawn core has zero DRC errors and matches its schematic in `signoff run
@@ -106,7 +90,7 @@ The figures beside the rows, from the same run of signoff/hood.toml:
 | wake lag_max_mv (rail less N_RC) | 151.5 | 126.8 | 172.2 | 101.4 |
 | wake vng_peak_mv (clamp gate) | 54.3 | 4.9 | 109.1 | 1.2 |
 | wake vstep_s1_mv (rail step at S1) | 80.9 | 72.8 | 74.3 | 87.6 |
-| cdm vdd_peak_v (floating VDD) | 1.157 | 1.406 | 1.190 | 1.243 |
+| cdm vdd_peak_v (floating VDD) | 1.156 | 1.406 | 1.190 | 1.243 |
 | tlp vrail_110ns_v | 1.196 | 1.353 | 1.278 | 1.187 |
 | tlp hold_ns (N_G above the 1.33 A level) | 112.0 | 111.7 | 111.8 | 111.9 |
 
@@ -116,7 +100,7 @@ by the pulse, not by the detector, and the rail stays under 1.7 V, where the cla
 near its drain. The extraction adds no metal resistance; a hand estimate of the core's own rail and ground metal,
 about 77 mohm, adds some 0.15 V at 2 A (doc/design-notes.md, section 6).
 
-### 4.1 Mode changes
+### 2.1 Mode changes
 
 The mode changes of the whole macro run at tt with the sequencer acting, each as a row of signoff/hood.toml that
 counts its failed checks. The table below gives each one's figures from the same signoff run; every row has 0
@@ -129,9 +113,9 @@ failures.
 | mode_overload | 200 mA in ON | rail 1.0809 V, FAULT 701 ns after the load (367 ns after pg_raw falls); header 203 mA for 699 ns |
 | mode_short_on | 0.1 ohm short in ON | FAULT 381 ns after the short (354 ns after pg_raw falls); header 2.0 A peak for 379 ns, 298 nC |
 | mode_rewake | EN low in mid-ramp, high again 1 us later | rail 0.77 V at the second EN; PG 2.68 us after it; clamp 0.015 mA |
-| mode_powerup | VDD from 0 in 1 us and in 20 ns, RST_N and EN low | rail 3.1 and 2.7 mV; clamp 0.5 and 34 uA; header gates trail VDD by 216 and 333 mV |
+| mode_powerup | VDD from 0 in 1 us and in 20 ns, RST_N and EN low | rail 3.2 and 2.8 mV; clamp 0.5 and 34 uA; header gates trail VDD by 228 and 351 mV |
 
-### 4.2 Crossings
+### 2.2 Crossings
 
 Each block's shortest bench was run once at the six crossings of the specification's ranges (slow and cold; fast
 and hot at low supply; fast devices with slow passives, hot and cold; slow devices with fast passives, hot and cold)
@@ -140,12 +124,48 @@ every figure. The worst were cdm_peak 1.651 V and tlp_peak 1.444 V (ss, 1.08 V, 
 (ff, 1.32 V, 105 C, wcs), wake_pg 3.66 us and wake_ramp 1.74 to 2.45 us, and lag_max_mv 207 (ff, 1.32 V, 0 C, wcs),
 where N_G peaks at 14 mV.
 
-### 4.3 Planted faults
+### 2.3 Planted faults
 
-Each configuration plants one fault in a copy of the project, and both are caught. tests/faults/header_well_on_rail.patch
-ties the main segments' n-well to the gated rail: the well diodes then carry 1.43 A into a shorted rail and
-mode_short fails. tests/faults/clamp_row_off_gate_bus.patch leaves one row of clamp fingers off the gate bus, which
-LVS finds.
+Four faults are planted, each a patch that signoff applies to a copy of the project, and all four are caught.
+tests/faults/header_well_on_rail.patch ties the main segments' n-well to the gated rail: the well diodes then carry
+1.43 A into a shorted rail and mode_short fails. tests/faults/trickle_ballast_half.patch draws S0a's ballast at half
+its length: the wake-up time falls alike in the model and on transistors (2.624 to 2.020 us and 2.627 to 2.021 us at
+tt, model bench on the patched copy by signoff sim), and wake_ramp fails at ff_hot with 1.36 us.
+tests/faults/seq_loss_filter_short.patch makes the sequencer's loss filter count one sample short, which seq_bench
+catches. tests/faults/clamp_row_off_gate_bus.patch, in the core's configuration, leaves one row of clamp fingers off
+the gate bus, which LVS finds.
+
+### 2.4 Model, sequencer and datasheet
+
+The real-number model, model/hood_rnm.sv, takes its parameters from block runs at each corner (benches/model/run.tcl)
+and agrees with the transistors on the wake-up time, EN to pg_raw's first rise, within 0.8% at every corner. The
+sequencer's bench, tb/hood_seq_tb.sv, runs 17 cases around the RTL and the model; its reset test runs the synthesised
+netlist on the kit's cell models; flow/hood_seq_flow.tcl takes it through the kit's stock OpenROAD flow to a routed
+113 x 113 um layout. doc/datasheet.rst holds the figures at every corner, the detector's time constant and lag window,
+the trip histogram and the curves (doc/wake.png, cdm.png, tlp.png, trip.png), and the four limits of the figures.
+
+## 3. The current-bounded wake-up
+
+A normal wake-up looks like an ESD edge to the clamp's RC detector, and the detector is least able to hold the clamp
+off while the rail is low, where the ramp is steepest and the trigger inverter is subthreshold. HOOD therefore
+starts the ramp on one trickle segment, S0a, whose rppd ballast passes at most 0.8 mA into a grounded rail at every
+corner. Should the clamp turn on, the rail falls, the detector's lag reverses and the inverter pulls the clamp gate
+back, so the clamp can never divert more than S0a supplies. A second trickle segment, S0b, speeds the ramp only once
+the rail is past about 0.5 V, and the three main segments wait until power-good has held for four clock cycles, so
+a shorted or loaded rail never meets the 4 mm of main header.
+
+## 4. Ports
+
+| Port | Kind | Description |
+|---|---|---|
+| VDD, VSS | supply | always-on supply, 1.08 to 1.32 V, 0 to 105 C |
+| VDDG | gated supply | lane rail, header output and divider input |
+| VDDG_ESD | gated supply | the clamp core's rail pin, joined to VDDG by the rail metal |
+| VREF | analog in | reference, 0.9 x 0.6 x VDD through 10 kohm |
+| CLK | in | 25 MHz clock |
+| RST_N, EN | in | asynchronous active-low reset; wake request |
+| PG | out | power-good, registered |
+| TIMEOUT | out | fault: no power-good 250 cycles after S0a turns on (10.1 us after EN), or power-good lost 8 cycles after S1; every segment off, held until EN falls |
 
 ## 5. Use
 
@@ -156,16 +176,21 @@ and extraction) and run the main bench, the sequenced wake-up, at the typical co
 make && make sim BENCH=wake CORNER=tt
 ```
 
-Run the tests of the benches' measurements, the schematic generator's check, the rule script's cases and the core's
-own checks, and then the whole sign-off of both configurations:
+Run the tests of the benches' measurements, of the model's fits and of the sequencer bench's driver, the schematic
+generator's check, the rule script's cases and the core's own checks, and then the whole sign-off of both
+configurations (`make test` is what CI runs, through `.ci/run`):
 
 ```
 make test
 ```
 
-`make crossings` runs the crossings and rewrites doc/crossings.rst; `make layout-png` redraws the layout picture.
+Some parts run on their own too: `make seqtb` (the sequencer's bench and reset test), `make flow` (the sequencer
+through the kit's OpenROAD flow, into build/flow), `make sim BENCH=model CORNER=ss_hot` (the model against the
+transistors at one corner). Outside CI, `make crossings` runs the crossings and rewrites doc/crossings.rst, `make
+plots` redraws the datasheet's curves from its own bench runs (it installs gnuplot from Debian when it is missing),
+and `make layout-png` redraws the layout picture.
 
 The project needs the kit ihp-sg13g2 under `$PDK_ROOT`, xschem, ngspice 45 with its Icarus bridge (ivlng), Icarus
-Verilog, Yosys, Magic, KLayout, Tcl and `signoff`, the project's sign-off command. The last line of `signoff run` is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending.
+Verilog, Yosys, Magic, KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl and `signoff`, the
+project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

@@ -161,6 +161,30 @@ row asks for an over-current trip.
 1.56 mA. mode_short holds the bound to the supply current averaged over 10 ns and prints the raw peak beside it.
 
 **The header's gates trail VDD at power-up.** With RST_N and EN low the gates lag VDD by up to 216 mV for a 1 us
-ramp and 333 mV for a 20 ns ramp, so the header conducts subthreshold and the rail rises 3 mV. The clamp draws 34 uA
+ramp and 333 mV for a 20 ns ramp (228 and 351 mV since the sequencer's outputs pass their own kit buffers, section 4), so the header conducts subthreshold and the rail rises 3 mV. The clamp draws 34 uA
 for one time step at the corner of the 20 ns ramp and about 0.2 uA during it.
 
+
+## 8. Model, sequencer bench and flow
+
+**The model's clamp gate stayed at 1 mV.** With the trigger inverter as a static transfer curve the model gave N_G a
+peak of about 1 mV in the wake-up at tt, against 54 mV on transistors, and its clamp current was the leakage alone.
+On the extracted core the clamp gate's node holds 2.7 pF, of which about 1 pF couples it to the rail and 0.55 pF to
+the detector node, so the ramp itself lifts N_G while the subthreshold inverter holds it weakly. The model now
+carries the gate node's capacitance and both couplings, with the inverter's two transistors as EKV devices fitted to
+the extracted core's block run; it gives 58 mV at tt (model bench).
+
+**The model's idle rail at ff_hot was 55 mV high.** At ff_hot the idle rail stands where the header's off-state
+leakage meets the clamp core's and the divider's currents. With the drain's barrier lowering linear in the drain
+voltage, the EKV fits of the core's transistors could not follow their currents at low and high drain voltage at
+once, and the model's idle rail stood at 808 mV against the transistors' 753 mV. The lowering now saturates past a
+fitted drain voltage, and the model gives 764 mV; the wake-up time there agrees within 0.8%.
+
+**The model's power-good could stick high.** The comparator was modelled with two transport delays, 103 ns to rise
+and 55 ns to fall, so a rail that crossed the trip and fell back within about 48 ns scheduled the fall ahead of the
+rise, and PG_RAW ended high with the rail under the trip. The sequencer's bench found it with a probe of a 20 ns
+excursion. The delay is now inertial: PG_RAW takes a level only once the rail has held it for the delay.
+
+**The router's checker counted markers that weren't there.** Run in the same OpenROAD session after the parasitic
+extraction, drt::check_drc reported 721 markers on the routed sequencer; alone on the same layout it reports none.
+flow/hood_seq_flow.tcl checks the routing in a session of its own, before the timing sessions.
