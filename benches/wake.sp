@@ -3,45 +3,10 @@ HOOD wake-up bench
 * wake.sp : sequenced wake-up, load and sleep of the whole macro
 * ----------------------------------------------------------------------------------------------------------------------
 .param vdd=1.2
-.param kdiv=0.6
-.param t_rst=0.2u t_en=0.4u t_load=6.0u t_unload=7.0u t_sleep=7.5u t_check=8.0u t_stop=8.2u
-.csparam vnom={vdd}
-.csparam t_load={t_load}
-.csparam t_unload={t_unload}
-.csparam t_check={t_check}
-.csparam t_stop={t_stop}
-
 .include spice/hood.spice
 .include spice/hood_seq_cosim.spice
 
-* Supply and reference
-vsup  vsup 0 {vdd}
-rsup  vsup vdd 0.05
-vref  vref_src 0 {0.9*kdiv*vdd}
-rref  vref_src vref 10k
-
-* Clock, reset and enable
-* 25 MHz through a kit buffer, which makes the edges, as in iq.sp; control inputs through 1 kohm.
-vclk   clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
-xclkbuf clk clk_src vdd 0 sg13g2_buf_2
-vrst   rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+5n} {vdd})
-rrst   rst_src rst_n 1k
-ven    en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd} {t_sleep} {vdd} {t_sleep+5n} 0)
-ren    en_src en 1k
-
-* Macro, decap, probe and load
-xdut   vdd 0 vddg vddg_esd vref clk rst_n en pg timeout hood
-vprobe vddg vddg_esd 0
-resr   vddg vdecap 0.2
-cdecap vdecap 0 1n
-iload  vddg 0 pwl(0 0 {t_load} 0 {t_load+100n} 20m {t_unload} 20m {t_unload+100n} 0)
-
-.save v(vdd) v(vddg) v(vddg_esd) v(en) v(pg) v(timeout) i(vprobe)
-.save v(xdut.xcore.xesd.n_rc) v(xdut.xcore.xesd.n_g)
-.save v(xdut.seg_on0) v(xdut.seg_on1) v(xdut.seg_on2) v(xdut.seg_on3) v(xdut.seg_on4)
-.save v(xdut.xcore.xheader.xtrickle.ga) v(xdut.xcore.xheader.xtrickle.gb)
-.save v(xdut.xcore.xheader.xs1.gate) v(xdut.xcore.xheader.xs2.gate) v(xdut.xcore.xheader.xs3.gate)
-.tran 1n {t_stop}
+.include benches/wake_circuit.spice
 
 .include benches/meas/wake.ctl
 

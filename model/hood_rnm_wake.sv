@@ -1,8 +1,8 @@
 // ---------------------------------------------------------------------------------------------------------------------
-// hood_rnm_wake.sv : the wake bench on the model: hood_rnm joined to the sequencer, as benches/wake.sp
+// hood_rnm_wake.sv : the wake bench on the model: hood_rnm joined to the sequencer, as in the wake bench
 // ---------------------------------------------------------------------------------------------------------------------
-// The stimulus, decap and load are those of benches/wake.sp: 25 MHz clock, reset released at 0.2 us, EN at 0.4 us,
-// 20 mA from 6.0 to 7.0 us, EN low at 7.5 us. Each input edge is placed at the middle of the transistor bench's 5 ns
+// The stimulus, decap and load are those of benches/wake_circuit.spice: 25 MHz clock, reset released at 0.2 us, EN
+// at 0.4 us, 20 mA from 6.0 to 7.0 us, EN low at 7.5 us. Each input edge is placed at the middle of the transistor bench's 5 ns
 // source edge. The sequencer is rtl/hood_seq.sv as it is, with the kit's clock gate. The figures are printed as
 // "name = number" with the definitions of benches/meas/wake.ctl, and the wake-up time as enable to pg_raw's first rise.
 // Plusargs: +vdd=<V> (default 1.2), +wave=<file> to write the waveforms on a 1 ns grid.
@@ -10,7 +10,7 @@
 
 module hood_rnm_wake;
 
-    // Bench times, ns (benches/wake.sp)
+    // Bench times, ns (benches/wake_circuit.spice)
     localparam real T_RST    = 200.0;
     localparam real T_EN     = 400.0;
     localparam real T_LOAD   = 6000.0;

@@ -1,49 +1,15 @@
 HOOD model bench: wake-up of the whole macro on transistors
 * ----------------------------------------------------------------------------------------------------------------------
-* wake.sp : the wake bench (benches/wake.sp) with its measurements, plus pg_raw's first rise and the waveforms
+* wake.sp : the wake bench's circuit and measurements, plus pg_raw's first rise and the waveforms
 * ----------------------------------------------------------------------------------------------------------------------
-* The same circuit, stimulus and load as benches/wake.sp, on the same cells: model_inc.spice holds the corner's models
-* and cells (the extracted clamp core among them), and model_hood.spice the levels above (spice/hood_header.spice,
-* spice/hood.spice and spice/hood_seq_cosim.spice, written by run.tcl without the core's schematic and with the
-* sequencer's compiled path resolved). benches/meas/wake.ctl is found on the project's source path.
-.param kdiv=0.6
-.param t_rst=0.2u t_en=0.4u t_load=6.0u t_unload=7.0u t_sleep=7.5u t_check=8.0u t_stop=8.2u
-.csparam vnom={vdd}
-.csparam t_load={t_load}
-.csparam t_unload={t_unload}
-.csparam t_check={t_check}
-.csparam t_stop={t_stop}
-
+* The wake bench's own circuit, stimulus and load (benches/wake_circuit.spice), on the same cells: model_inc.spice
+* holds the corner's models and cells (the extracted clamp core among them), and model_hood.spice the levels above
+* (spice/hood_header.spice, spice/hood.spice and spice/hood_seq_cosim.spice, written by run.tcl without the core's
+* schematic and with the sequencer's compiled path resolved). benches/wake_circuit.spice and benches/meas/wake.ctl are
+* found on the project's source path.
 .include model_inc.spice
 .include model_hood.spice
-
-* Supply and reference
-vsup  vsup 0 {vdd}
-rsup  vsup vdd 0.05
-vref  vref_src 0 {0.9*kdiv*vdd}
-rref  vref_src vref 10k
-
-* Clock, reset and enable
-vclk   clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
-xclkbuf clk clk_src vdd 0 sg13g2_buf_2
-vrst   rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+5n} {vdd})
-rrst   rst_src rst_n 1k
-ven    en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd} {t_sleep} {vdd} {t_sleep+5n} 0)
-ren    en_src en 1k
-
-* Macro, decap, probe and load
-xdut   vdd 0 vddg vddg_esd vref clk rst_n en pg timeout hood
-vprobe vddg vddg_esd 0
-resr   vddg vdecap 0.2
-cdecap vdecap 0 1n
-iload  vddg 0 pwl(0 0 {t_load} 0 {t_load+100n} 20m {t_unload} 20m {t_unload+100n} 0)
-
-.save v(vdd) v(vddg) v(vddg_esd) v(en) v(pg) v(timeout) i(vprobe) v(xdut.pg_raw)
-.save v(xdut.xcore.xesd.n_rc) v(xdut.xcore.xesd.n_g)
-.save v(xdut.seg_on0) v(xdut.seg_on1) v(xdut.seg_on2) v(xdut.seg_on3) v(xdut.seg_on4)
-.save v(xdut.xcore.xheader.xtrickle.ga) v(xdut.xcore.xheader.xtrickle.gb)
-.save v(xdut.xcore.xheader.xs1.gate) v(xdut.xcore.xheader.xs2.gate) v(xdut.xcore.xheader.xs3.gate)
-.tran 1n {t_stop}
+.include benches/wake_circuit.spice
 
 .include benches/meas/wake.ctl
 
