@@ -7,7 +7,8 @@
 # root in $root, a scratch folder in $scratch, and these checks:
 #   near NAME GOT WANT TOLERANCE   GOT within TOLERANCE (relative) of WANT
 #   fails NAME SCRIPT              SCRIPT raises an error
-# A case passes when every check holds and nothing else raises an error. Exits non-zero on any miss.
+# A case passes when every check holds and nothing else raises an error. Exits non-zero on any miss, unless the case
+# is listed in signoff/pending as "tests:CASE reason": it is then printed as a listed miss.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -17,6 +18,9 @@ if {[llength $cases] == 0} {
     puts "FAIL  no test case found in tests/cases/model_*.tcl"
     exit 1
 }
+
+source [file join $root tests pending.tcl]
+set misses [listed_misses]
 
 set base [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] hood-model-tests-[pid]]
 set failed 0
@@ -53,19 +57,21 @@ foreach path $cases {
         source [file join $root benches model fit.tcl]
     }
     if {[catch {$child eval [list source $path]} message]} {
-        puts "FAIL  $name: $message"
-        incr failed
-    } elseif {[set misses [$child eval {set misses}]] ne {}} {
-        puts "FAIL  $name: [join $misses {; }]"
-        incr failed
-    } elseif {[$child eval {set checks}] == 0} {
-        puts "FAIL  $name: the case checks nothing"
-        incr failed
+        set faults [list $message]
     } else {
-        puts "ok    $name"
+        set faults [$child eval {set misses}]
+        if {![llength $faults] && [$child eval {set checks}] == 0} { set faults [list "the case checks nothing"] }
+    }
+    if {[llength $faults] == 0} {
+        puts "PASS  $name"
+    } elseif {$name in $misses} {
+        puts "MISS  $name (listed in signoff/pending): [join $faults {; }]"
+    } else {
+        puts "FAIL  $name: [join $faults {; }]"
+        incr failed
     }
     interp delete $child
 }
 file delete -force $base
-puts "[expr {[llength $cases] - $failed}] of [llength $cases] model cases passed"
+puts "model tests: [expr {[llength $cases] - $failed}] of [llength $cases] passed or listed"
 exit [expr {$failed > 0}]

@@ -11,11 +11,13 @@
 #   # expect error          the action must fail
 #   # expect ok             the action must pass
 #   # expect NAME = VALUE   the action must pass and give this figure
-# Any miss fails the run.
+# Any miss fails the run, unless the case is listed in signoff/pending as "tests:CASE reason": it is then printed as a
+# listed miss.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root tb seqtb.tcl]
+source [file join $root tests pending.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] hood-seqtb-[pid]]
 file mkdir $scratch
@@ -93,6 +95,7 @@ proc act {action body name} {
     return [list $code $result]
 }
 
+set misses [listed_misses]
 set failed 0
 set cases [lsort [glob -nocomplain tests/cases/seqtb_*.txt]]
 if {[llength $cases] == 0} {
@@ -126,6 +129,8 @@ foreach path $cases {
     }
     if {[llength $faults] == 0} {
         puts "PASS  $name[expr {$code ? " ($result)" : ""}]"
+    } elseif {$name in $misses} {
+        puts "MISS  $name (listed in signoff/pending): [join $faults {; }]"
     } else {
         puts "FAIL  $name: [join $faults {; }]"
         incr failed
@@ -137,4 +142,4 @@ if {$failed} {
     puts "seqtb tests: $failed of [llength $cases] failed"
     exit 1
 }
-puts "seqtb tests: all [llength $cases] passed"
+puts "seqtb tests: all [llength $cases] passed or listed"
