@@ -19,10 +19,12 @@ Aseq [d_pg_raw d_en d_rst_n d_clk] [d_timeout d_pg d_seg4 d_seg3 d_seg2 d_seg1 d
 * Outputs
 * A bridge's levels are fixed numbers, so no bridge drives a pin: every output reaches the macro's nets through a kit
 * buffer on VDD and VSS, whose levels follow the macro's own supply even where a bench lets VDD float. The segment
-* outputs pass a second kit buffer in hood_core, as the synthesised sequencer's flops would drive it.
+* outputs then pass hood_core's own kit buffers, which the synthesised sequencer's flops drive directly.
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=2n t_fall=2n
 Aout [d_seg0 d_seg1 d_seg2 d_seg3 d_seg4 d_pg d_timeout] [b_seg0 b_seg1 b_seg2 b_seg3 b_seg4 b_pg b_timeout]
 + seq_out
+* sg13g2_buf_1, the kit's smallest buffer, as a flop's own output stage: each drives one buf_2 input in hood_core or
+* an output pin, a few fF.
 xob0 SEG_ON0 b_seg0    VDD VSS sg13g2_buf_1
 xob1 SEG_ON1 b_seg1    VDD VSS sg13g2_buf_1
 xob2 SEG_ON2 b_seg2    VDD VSS sg13g2_buf_1
