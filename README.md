@@ -76,8 +76,9 @@ these figures.
 | seq_setup_fast, seq_hold_fast: slack, 5% derate | at least 0 | 9.739 ns, 0.093 ns | the flow's fast corner | routed layout with its parasitics, signoff run |
 | mode_short to mode_powerup: failed checks of six mode changes | 0 | 0 each | tt only | schematic, signoff run (section 2.1) |
 
-The tt figures of trip, drop and leak, whose rows name other corners, are from `signoff sim signoff/hood.toml BENCH
---corner tt` (trip with `--samples 0`). The drawn core has zero DRC errors and matches its schematic in `signoff run
+The tt figures of trip, drop and leak, whose rows name other corners, are from `signoff sim signoff/hood.toml trip
+drop leak --corner tt --samples 0` at commit fd979a4 (trip 2.561 mV, drop 10.04 mV, leak 0.184 uA; schematic, with
+the extracted core). The drawn core has zero DRC errors and matches its schematic in `signoff run
 signoff/hood_esd.toml`. Its own row, cdm_core, is locked without the reason that signoff asks of a deck with no
 supply, so signoff run reports it as an error and it stands in signoff/pending; `make cdm-core`, which CI runs, gives
 its figures one corner at a time. The project's own rule script gives LU.b 5.1 um at worst (limit 20 um) and no
