@@ -358,6 +358,16 @@ module hood_seq_tb #(
         #5;
     endtask
 
+    // pg_raw driven directly in runs of 1, 2, ... longest samples at level, each run ended by one sample at the other
+    task automatic pg_runs(input logic level, input int longest);
+        for (int n = 1; n <= longest; n++) begin
+            pg_drive = level;
+            step(n);
+            pg_drive = !level;
+            step(1);
+        end
+    endtask
+
     // Wait up to max_cycles rising edges for the outputs to equal want
     task automatic wait_outs(input logic [6:0] want, input int max_cycles, input string what, output bit ok);
         ok = 1'b0;
@@ -727,23 +737,13 @@ module hood_seq_tb #(
                    "of 1 to 7 low samples in ON give no FAULT, the 8th gives FAULT"});
         sleep(3);
         wake_direct(S_WAIT, ok);
-        for (int n = 1; n <= 3; n++) begin
-            pg_drive = 1'b1;
-            step(n);
-            pg_drive = 1'b0;
-            step(1);
-        end
+        pg_runs(1'b1, N_HOLD - 1);
         step(3);
         check(outs === O_WAIT, "S1 on fewer than 4 high samples");
         pg_drive = 1'b1;
         wait_outs(O_STEP1, N_HOLD + 3, "S1 after 4 high samples", ok);
         wait_outs(O_ON, 3 * N_STEP + 2, "PG", ok);
-        for (int n = 1; n <= 7; n++) begin
-            pg_drive = 1'b0;
-            step(n);
-            pg_drive = 1'b1;
-            step(1);
-        end
+        pg_runs(1'b0, N_LOSS - 1);
         step(3);
         check(outs === O_ON, "PG lost on fewer than 8 low samples");
         pg_drive = 1'b0;
