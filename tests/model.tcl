@@ -62,14 +62,7 @@ foreach path $cases {
         set faults [$child eval {set misses}]
         if {![llength $faults] && [$child eval {set checks}] == 0} { set faults [list "the case checks nothing"] }
     }
-    if {[llength $faults] == 0} {
-        puts "PASS  $name"
-    } elseif {$name in $misses} {
-        puts "MISS  $name (listed in signoff/pending): [join $faults {; }]"
-    } else {
-        puts "FAIL  $name: [join $faults {; }]"
-        incr failed
-    }
+    incr failed [verdict $name $faults $misses]
     interp delete $child
 }
 file delete -force $base

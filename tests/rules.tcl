@@ -196,14 +196,7 @@ proc run_cases {} {
             continue
         }
         lassign $result faults shown
-        if {[llength $faults] == 0} {
-            puts "PASS  $name: $shown"
-        } elseif {$name in $misses} {
-            puts "MISS  $name (listed in signoff/pending): [join $faults {; }]"
-        } else {
-            puts "FAIL  $name: [join $faults {; }]"
-            incr failed
-        }
+        incr failed [verdict $name $faults $misses ": $shown"]
     }
 
     if {$failed} {

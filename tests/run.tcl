@@ -82,14 +82,7 @@ foreach path $cases {
             }
         }
     }
-    if {[llength $faults] == 0} {
-        puts "PASS  $name"
-    } elseif {$name in $misses} {
-        puts "MISS  $name (listed in signoff/pending): [join $faults {; }]"
-    } else {
-        puts "FAIL  $name: [join $faults {; }]"
-        incr failed
-    }
+    incr failed [verdict $name $faults $misses]
 }
 
 file delete -force $init

@@ -127,14 +127,7 @@ foreach path $cases {
             }
         }
     }
-    if {[llength $faults] == 0} {
-        puts "PASS  $name[expr {$code ? " ($result)" : ""}]"
-    } elseif {$name in $misses} {
-        puts "MISS  $name (listed in signoff/pending): [join $faults {; }]"
-    } else {
-        puts "FAIL  $name: [join $faults {; }]"
-        incr failed
-    }
+    incr failed [verdict $name $faults $misses [expr {$code ? " ($result)" : ""}]]
 }
 
 file delete -force $scratch
