@@ -42,8 +42,8 @@ rshort  short 0 0.1
 
 .save v(vddg) v(en) v(pg) v(timeout) i(vsup) v(xdut.pg_raw)
 .save v(xdut.seg_on0) v(xdut.seg_on1) v(xdut.seg_on2) v(xdut.seg_on3) v(xdut.seg_on4)
-.save v(xdut.xcore.xheader.xtrickle.ga) v(xdut.xcore.xheader.xtrickle.gb)
-.save v(xdut.xcore.xheader.xs1.gate) v(xdut.xcore.xheader.xs2.gate) v(xdut.xcore.xheader.xs3.gate)
+.save v(xdut.xcore.xheader.ga) v(xdut.xcore.xheader.gb)
+.save v(xdut.xcore.xheader.g1) v(xdut.xcore.xheader.g2) v(xdut.xcore.xheader.g3)
 .tran 1n {t_stop}
 
 .include benches/meas/mode_fault_on.ctl

@@ -37,6 +37,6 @@ iload  vddg 0 pwl(0 0 {t_load} 0 {t_load+100n} 20m {t_unload} 20m {t_unload+100n
 .save v(vdd) v(vddg) v(vddg_esd) v(en) v(pg) v(timeout) i(vprobe) v(xdut.pg_raw)
 .save v(xdut.xcore.xesd.n_rc) v(xdut.xcore.xesd.n_g)
 .save v(xdut.seg_on0) v(xdut.seg_on1) v(xdut.seg_on2) v(xdut.seg_on3) v(xdut.seg_on4)
-.save v(xdut.xcore.xheader.xtrickle.ga) v(xdut.xcore.xheader.xtrickle.gb)
-.save v(xdut.xcore.xheader.xs1.gate) v(xdut.xcore.xheader.xs2.gate) v(xdut.xcore.xheader.xs3.gate)
+.save v(xdut.xcore.xheader.ga) v(xdut.xcore.xheader.gb)
+.save v(xdut.xcore.xheader.g1) v(xdut.xcore.xheader.g2) v(xdut.xcore.xheader.g3)
 .tran 1n {t_stop}

@@ -2,10 +2,12 @@
 * hood_header.spice : segmented PMOS header, trickle and main segments
 * ----------------------------------------------------------------------------------------------------------------------
 * SEG_ON0, SEG_ON1: trickle S0a, S0b. SEG_ON2..4: main segments S1..S3.
+* The header gates are named at this level (GA, GB, G1..G3), so that benches probe them alike on the schematic and on
+* the extracted header.
 
 .subckt hood_header VDD VSS VDDG SEG_ON0 SEG_ON1 SEG_ON2 SEG_ON3 SEG_ON4
-xtrickle VDD VSS VDDG SEG_ON0 SEG_ON1 hood_seg_trickle
-xs1      VDD VSS VDDG SEG_ON2         hood_seg
-xs2      VDD VSS VDDG SEG_ON3         hood_seg
-xs3      VDD VSS VDDG SEG_ON4         hood_seg
+xtrickle VDD VSS VDDG SEG_ON0 SEG_ON1 GA GB hood_seg_trickle
+xs1      VDD VSS VDDG SEG_ON2 G1          hood_seg
+xs2      VDD VSS VDDG SEG_ON3 G2          hood_seg
+xs3      VDD VSS VDDG SEG_ON4 G3          hood_seg
 .ends hood_header

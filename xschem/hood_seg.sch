@@ -14,6 +14,7 @@ C {iopin.sym} 40 -360 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -330 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 40 -300 0 0 {name=p3 lab=VDDG}
 C {ipin.sym} 40 -270 0 0 {name=p4 lab=ON}
+C {opin.sym} 40 -240 0 0 {name=p5 lab=GATE}
 T {first stage} 120 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -140 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2 um: twice the NMOS, for a balanced edge} 200 -180 0 0 0.2 0.2 {}

@@ -15,6 +15,8 @@ C {iopin.sym} 40 -450 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 40 -420 0 0 {name=p3 lab=VDDG}
 C {ipin.sym} 40 -390 0 0 {name=p4 lab=ON_A}
 C {ipin.sym} 40 -360 0 0 {name=p5 lab=ON_B}
+C {opin.sym} 40 -330 0 0 {name=p6 lab=GA}
+C {opin.sym} 40 -300 0 0 {name=p7 lab=GB}
 T {S0a driver} 120 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -240 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 -240 0 0 {name=l1 lab=ON_A}

@@ -72,11 +72,11 @@ if timed_out
   meas tran on2_fault max v(xdut.seg_on2) from=t_off to=t_en_fall
   meas tran on3_fault max v(xdut.seg_on3) from=t_off to=t_en_fall
   meas tran on4_fault max v(xdut.seg_on4) from=t_off to=t_en_fall
-  meas tran ga_fault  min v(xdut.xcore.xheader.xtrickle.ga) from=t_off to=t_en_fall
-  meas tran gb_fault  min v(xdut.xcore.xheader.xtrickle.gb) from=t_off to=t_en_fall
-  meas tran g1_fault  min v(xdut.xcore.xheader.xs1.gate) from=t_off to=t_en_fall
-  meas tran g2_fault  min v(xdut.xcore.xheader.xs2.gate) from=t_off to=t_en_fall
-  meas tran g3_fault  min v(xdut.xcore.xheader.xs3.gate) from=t_off to=t_en_fall
+  meas tran ga_fault  min v(xdut.xcore.xheader.ga) from=t_off to=t_en_fall
+  meas tran gb_fault  min v(xdut.xcore.xheader.gb) from=t_off to=t_en_fall
+  meas tran g1_fault  min v(xdut.xcore.xheader.g1) from=t_off to=t_en_fall
+  meas tran g2_fault  min v(xdut.xcore.xheader.g2) from=t_off to=t_en_fall
+  meas tran g3_fault  min v(xdut.xcore.xheader.g3) from=t_off to=t_en_fall
   meas tran timeout_held min v(timeout) from=t_held to=t_en_fall
   meas tran pg_fault     max v(pg)      from=t_held to=t_en_fall
   let ons_fault  = (on0_fault gt half) + (on1_fault gt half) + (on2_fault gt half) + (on3_fault gt half) + (on4_fault gt half)
@@ -98,11 +98,11 @@ meas tran on1_after max v(xdut.seg_on1) from=t_clear to=t_stop
 meas tran on2_after max v(xdut.seg_on2) from=t_clear to=t_stop
 meas tran on3_after max v(xdut.seg_on3) from=t_clear to=t_stop
 meas tran on4_after max v(xdut.seg_on4) from=t_clear to=t_stop
-meas tran ga_after  min v(xdut.xcore.xheader.xtrickle.ga) from=t_clear to=t_stop
-meas tran gb_after  min v(xdut.xcore.xheader.xtrickle.gb) from=t_clear to=t_stop
-meas tran g1_after  min v(xdut.xcore.xheader.xs1.gate) from=t_clear to=t_stop
-meas tran g2_after  min v(xdut.xcore.xheader.xs2.gate) from=t_clear to=t_stop
-meas tran g3_after  min v(xdut.xcore.xheader.xs3.gate) from=t_clear to=t_stop
+meas tran ga_after  min v(xdut.xcore.xheader.ga) from=t_clear to=t_stop
+meas tran gb_after  min v(xdut.xcore.xheader.gb) from=t_clear to=t_stop
+meas tran g1_after  min v(xdut.xcore.xheader.g1) from=t_clear to=t_stop
+meas tran g2_after  min v(xdut.xcore.xheader.g2) from=t_clear to=t_stop
+meas tran g3_after  min v(xdut.xcore.xheader.g3) from=t_clear to=t_stop
 let ons_after  = (on0_after gt half) + (on1_after gt half) + (on2_after gt half) + (on3_after gt half) + (on4_after gt half)
 let segs_after = ons_after + (ga_after lt gate_low) + (gb_after lt gate_low) + (g1_after lt gate_low) + (g2_after lt gate_low) + (g3_after lt gate_low)
 let asleep = (timeout_after gt half) + (pg_after gt half) + segs_after

@@ -19,11 +19,11 @@ let vrail_limit_mv = vrail_limit*1e3
 let iclamp_peak_ua = iclamp_peak*1e6
 
 * Header drive during the ramp
-let vsg_a = v(vdd) - v(xdut.xcore.xheader.xtrickle.ga)
-let vsg_b = v(vdd) - v(xdut.xcore.xheader.xtrickle.gb)
-let vsg_1 = v(vdd) - v(xdut.xcore.xheader.xs1.gate)
-let vsg_2 = v(vdd) - v(xdut.xcore.xheader.xs2.gate)
-let vsg_3 = v(vdd) - v(xdut.xcore.xheader.xs3.gate)
+let vsg_a = v(vdd) - v(xdut.xcore.xheader.ga)
+let vsg_b = v(vdd) - v(xdut.xcore.xheader.gb)
+let vsg_1 = v(vdd) - v(xdut.xcore.xheader.g1)
+let vsg_2 = v(vdd) - v(xdut.xcore.xheader.g2)
+let vsg_3 = v(vdd) - v(xdut.xcore.xheader.g3)
 meas tran vsg_a_peak max vsg_a from=0 to=t_stop
 meas tran vsg_b_peak max vsg_b from=0 to=t_stop
 meas tran vsg_1_peak max vsg_1 from=0 to=t_stop
@@ -56,11 +56,11 @@ let ons = (on0_max gt half) + (on1_max gt half) + (on2_max gt half) + (on3_max g
 let outputs = ons + (pg_max gt half) + (timeout_max gt half)
 
 * Every header gate high once the supply is up
-meas tran ga_up min v(xdut.xcore.xheader.xtrickle.ga) from=t_up to=t_stop
-meas tran gb_up min v(xdut.xcore.xheader.xtrickle.gb) from=t_up to=t_stop
-meas tran g1_up min v(xdut.xcore.xheader.xs1.gate) from=t_up to=t_stop
-meas tran g2_up min v(xdut.xcore.xheader.xs2.gate) from=t_up to=t_stop
-meas tran g3_up min v(xdut.xcore.xheader.xs3.gate) from=t_up to=t_stop
+meas tran ga_up min v(xdut.xcore.xheader.ga) from=t_up to=t_stop
+meas tran gb_up min v(xdut.xcore.xheader.gb) from=t_up to=t_stop
+meas tran g1_up min v(xdut.xcore.xheader.g1) from=t_up to=t_stop
+meas tran g2_up min v(xdut.xcore.xheader.g2) from=t_up to=t_stop
+meas tran g3_up min v(xdut.xcore.xheader.g3) from=t_up to=t_stop
 let gates = (ga_up lt gate_low) + (gb_up lt gate_low) + (g1_up lt gate_low) + (g2_up lt gate_low) + (g3_up lt gate_low)
 
 let failures = down + (vrail_peak gt vrail_limit) + outputs + gates

@@ -20,11 +20,11 @@ meas tran on1_sleep max v(xdut.seg_on1) from=t_off to=t_en_wake
 meas tran on2_sleep max v(xdut.seg_on2) from=t_off to=t_en_wake
 meas tran on3_sleep max v(xdut.seg_on3) from=t_off to=t_en_wake
 meas tran on4_sleep max v(xdut.seg_on4) from=t_off to=t_en_wake
-meas tran ga_sleep  min v(xdut.xcore.xheader.xtrickle.ga) from=t_off to=t_en_wake
-meas tran gb_sleep  min v(xdut.xcore.xheader.xtrickle.gb) from=t_off to=t_en_wake
-meas tran g1_sleep  min v(xdut.xcore.xheader.xs1.gate) from=t_off to=t_en_wake
-meas tran g2_sleep  min v(xdut.xcore.xheader.xs2.gate) from=t_off to=t_en_wake
-meas tran g3_sleep  min v(xdut.xcore.xheader.xs3.gate) from=t_off to=t_en_wake
+meas tran ga_sleep  min v(xdut.xcore.xheader.ga) from=t_off to=t_en_wake
+meas tran gb_sleep  min v(xdut.xcore.xheader.gb) from=t_off to=t_en_wake
+meas tran g1_sleep  min v(xdut.xcore.xheader.g1) from=t_off to=t_en_wake
+meas tran g2_sleep  min v(xdut.xcore.xheader.g2) from=t_off to=t_en_wake
+meas tran g3_sleep  min v(xdut.xcore.xheader.g3) from=t_off to=t_en_wake
 let ons_sleep  = (on0_sleep gt half) + (on1_sleep gt half) + (on2_sleep gt half) + (on3_sleep gt half) + (on4_sleep gt half)
 let segs_sleep = ons_sleep + (ga_sleep lt gate_low) + (gb_sleep lt gate_low) + (g1_sleep lt gate_low) + (g2_sleep lt gate_low) + (g3_sleep lt gate_low)
 

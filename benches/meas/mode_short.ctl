@@ -31,9 +31,9 @@ let isup_bound_ma = isup_bound*1e3
 meas tran on2_max  max v(xdut.seg_on2) from=0 to=t_stop
 meas tran on3_max  max v(xdut.seg_on3) from=0 to=t_stop
 meas tran on4_max  max v(xdut.seg_on4) from=0 to=t_stop
-meas tran g1_min   min v(xdut.xcore.xheader.xs1.gate) from=0 to=t_stop
-meas tran g2_min   min v(xdut.xcore.xheader.xs2.gate) from=0 to=t_stop
-meas tran g3_min   min v(xdut.xcore.xheader.xs3.gate) from=0 to=t_stop
+meas tran g1_min   min v(xdut.xcore.xheader.g1) from=0 to=t_stop
+meas tran g2_min   min v(xdut.xcore.xheader.g2) from=0 to=t_stop
+meas tran g3_min   min v(xdut.xcore.xheader.g3) from=0 to=t_stop
 meas tran pg_max   max v(pg) from=0 to=t_stop
 let mains = (on2_max gt half) + (on3_max gt half) + (on4_max gt half)
 let mains = mains + (g1_min lt gate_low) + (g2_min lt gate_low) + (g3_min lt gate_low)
@@ -41,8 +41,8 @@ let mains = mains + (g1_min lt gate_low) + (g2_min lt gate_low) + (g3_min lt gat
 * Every segment after the timeout
 meas tran on0_after max v(xdut.seg_on0) from=t_off to=t_stop
 meas tran on1_after max v(xdut.seg_on1) from=t_off to=t_stop
-meas tran ga_after  min v(xdut.xcore.xheader.xtrickle.ga) from=t_off to=t_stop
-meas tran gb_after  min v(xdut.xcore.xheader.xtrickle.gb) from=t_off to=t_stop
+meas tran ga_after  min v(xdut.xcore.xheader.ga) from=t_off to=t_stop
+meas tran gb_after  min v(xdut.xcore.xheader.gb) from=t_off to=t_stop
 let trickles = (on0_after gt half) + (on1_after gt half) + (ga_after lt gate_low) + (gb_after lt gate_low)
 
 let failures = missed + (isup_peak gt isup_bound) + mains + (pg_max gt half) + trickles

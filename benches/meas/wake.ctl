@@ -45,11 +45,11 @@ meas tran on1_after    max v(xdut.seg_on1) from=t_check to=t_stop
 meas tran on2_after    max v(xdut.seg_on2) from=t_check to=t_stop
 meas tran on3_after    max v(xdut.seg_on3) from=t_check to=t_stop
 meas tran on4_after    max v(xdut.seg_on4) from=t_check to=t_stop
-meas tran ga_after     min v(xdut.xcore.xheader.xtrickle.ga) from=t_check to=t_stop
-meas tran gb_after     min v(xdut.xcore.xheader.xtrickle.gb) from=t_check to=t_stop
-meas tran g1_after     min v(xdut.xcore.xheader.xs1.gate) from=t_check to=t_stop
-meas tran g2_after     min v(xdut.xcore.xheader.xs2.gate) from=t_check to=t_stop
-meas tran g3_after     min v(xdut.xcore.xheader.xs3.gate) from=t_check to=t_stop
+meas tran ga_after     min v(xdut.xcore.xheader.ga) from=t_check to=t_stop
+meas tran gb_after     min v(xdut.xcore.xheader.gb) from=t_check to=t_stop
+meas tran g1_after     min v(xdut.xcore.xheader.g1) from=t_check to=t_stop
+meas tran g2_after     min v(xdut.xcore.xheader.g2) from=t_check to=t_stop
+meas tran g3_after     min v(xdut.xcore.xheader.g3) from=t_check to=t_stop
 let gate_low = vnom - 0.1
 let ons_after = (on0_after gt half) + (on1_after gt half) + (on2_after gt half) + (on3_after gt half) + (on4_after gt half)
 let segs_after = ons_after + (ga_after lt gate_low) + (gb_after lt gate_low) + (g1_after lt gate_low) + (g2_after lt gate_low) + (g3_after lt gate_low)

@@ -11,7 +11,7 @@ vsup  vdd    0 {vdd}
 von   on_src 0 0
 xbuf  on on_src vdd 0 sg13g2_buf_2
 vrail rail   0 0
-xdut  vdd 0 rail on hood_seg
+xdut  vdd 0 rail on gate hood_seg
 
 .control
 * The current into the rail, i(vrail), against the rail voltage: on, then off

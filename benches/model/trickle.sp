@@ -13,7 +13,7 @@ vb    onb_src 0 0
 xbufa ona ona_src vdd 0 sg13g2_buf_2
 xbufb onb onb_src vdd 0 sg13g2_buf_2
 vrail rail 0 0
-xdut  vdd 0 rail ona onb hood_seg_trickle
+xdut  vdd 0 rail ona onb ga gb hood_seg_trickle
 
 .control
 * The current into the rail, i(vrail), against the rail voltage, 5 mV apart

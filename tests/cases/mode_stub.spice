@@ -49,20 +49,20 @@ vstuck stuck VSS pwl(0 0 {t_stuck} 0 {t_stuck+5n} {v_stuck} {t_free} {v_stuck} {
 bgate  GATE VSS v=max(0, v(VDD,VSS) - v(SEG_ON,VSS) - v(stuck,VSS))
 .ends stub_gate
 
-.subckt stub_trickle VDD VSS SEG_ON0 SEG_ON1
-xa ga SEG_ON0 VDD VSS stub_gate t_stuck={t_stuck_a} t_free={t_free_a} v_stuck={v_stuck_a}
-xb gb SEG_ON1 VDD VSS stub_gate t_stuck={t_stuck_b} t_free={t_free_b} v_stuck={v_stuck_b}
+.subckt stub_trickle VDD VSS SEG_ON0 SEG_ON1 GA GB
+xa GA SEG_ON0 VDD VSS stub_gate t_stuck={t_stuck_a} t_free={t_free_a} v_stuck={v_stuck_a}
+xb GB SEG_ON1 VDD VSS stub_gate t_stuck={t_stuck_b} t_free={t_free_b} v_stuck={v_stuck_b}
 .ends stub_trickle
 
-.subckt stub_seg VDD VSS SEG_ON t_stuck=11 t_free=12 v_stuck=1.2
-xg gate SEG_ON VDD VSS stub_gate t_stuck={t_stuck} t_free={t_free} v_stuck={v_stuck}
+.subckt stub_seg VDD VSS SEG_ON GATE t_stuck=11 t_free=12 v_stuck=1.2
+xg GATE SEG_ON VDD VSS stub_gate t_stuck={t_stuck} t_free={t_free} v_stuck={v_stuck}
 .ends stub_seg
 
 .subckt stub_header VDD VSS SEG_ON0 SEG_ON1 SEG_ON2 SEG_ON3 SEG_ON4
-xtrickle VDD VSS SEG_ON0 SEG_ON1 stub_trickle
-xs1      VDD VSS SEG_ON2 stub_seg t_stuck={t_stuck_1} t_free={t_free_1} v_stuck={v_stuck_1}
-xs2      VDD VSS SEG_ON3 stub_seg t_stuck={t_stuck_2} t_free={t_free_2} v_stuck={v_stuck_2}
-xs3      VDD VSS SEG_ON4 stub_seg t_stuck={t_stuck_3} t_free={t_free_3} v_stuck={v_stuck_3}
+xtrickle VDD VSS SEG_ON0 SEG_ON1 ga gb stub_trickle
+xs1      VDD VSS SEG_ON2 g1 stub_seg t_stuck={t_stuck_1} t_free={t_free_1} v_stuck={v_stuck_1}
+xs2      VDD VSS SEG_ON3 g2 stub_seg t_stuck={t_stuck_2} t_free={t_free_2} v_stuck={v_stuck_2}
+xs3      VDD VSS SEG_ON4 g3 stub_seg t_stuck={t_stuck_3} t_free={t_free_3} v_stuck={v_stuck_3}
 .ends stub_header
 
 .subckt stub_core VDD VSS SEG_ON0 SEG_ON1 SEG_ON2 SEG_ON3 SEG_ON4

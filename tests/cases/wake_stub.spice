@@ -8,15 +8,13 @@
 vgate GATE_PIN 0 pwl(0 {vdd} {t_on} {vdd} {t_on+50n} 0 {t_off} 0 {t_off+20n} {vdd})
 .ends stub_gate
 
-.subckt stub_trickle t_on_a=1 t_on_b=1 t_off=2
-xa ga stub_gate t_on={t_on_a} t_off={t_off}
-xb gb stub_gate t_on={t_on_b} t_off={t_off}
-vga ga_pin ga 0
-vgb gb_pin gb 0
+.subckt stub_trickle GA GB t_on_a=1 t_on_b=1 t_off=2
+xa GA stub_gate t_on={t_on_a} t_off={t_off}
+xb GB stub_gate t_on={t_on_b} t_off={t_off}
 .ends stub_trickle
 
-.subckt stub_seg t_on=1 t_off=2
-xg gate stub_gate t_on={t_on} t_off={t_off}
+.subckt stub_seg GATE t_on=1 t_off=2
+xg GATE stub_gate t_on={t_on} t_off={t_off}
 .ends stub_seg
 
 .subckt stub_esd VDDG_ESD VSS i1=0 t1=1 i2=0 t2=2 lag1=0 tl1=1 lag2=0 tl2=2 vng1=0 tg1=1 vng2=0 tg2=2
@@ -27,10 +25,10 @@ vng n_g 0 pwl(0 0 {tg1-100n} 0 {tg1} {vng1} {tg1+100n} 0 {tg2-100n} 0 {tg2} {vng
 .ends stub_esd
 
 .subckt stub_header t_s1=1 t_s2=1 t_s3=1 t_a=1 t_b=1 t_off=2 t_off2=2
-xtrickle stub_trickle t_on_a={t_a} t_on_b={t_b} t_off={t_off}
-xs1 stub_seg t_on={t_s1} t_off={t_off}
-xs2 stub_seg t_on={t_s2} t_off={t_off2}
-xs3 stub_seg t_on={t_s3} t_off={t_off}
+xtrickle ga gb stub_trickle t_on_a={t_a} t_on_b={t_b} t_off={t_off}
+xs1 g1 stub_seg t_on={t_s1} t_off={t_off}
+xs2 g2 stub_seg t_on={t_s2} t_off={t_off2}
+xs3 g3 stub_seg t_on={t_s3} t_off={t_off}
 .ends stub_header
 
 .subckt stub_core VDDG_ESD VSS t_s1=1 t_s2=1 t_s3=1 t_a=1 t_b=1 t_off=2 t_off2=2
