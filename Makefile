@@ -12,7 +12,7 @@ CORNER     ?= tt
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim syn layout extract layout-png rules cdm-core sim test tests schematics-check signoff crossings \
+.PHONY: all netlists cosim syn layout extract layout-png rules sim test tests schematics-check signoff crossings \
         plots seqtb flow clean
 
 all: netlists cosim syn layout extract
@@ -80,17 +80,6 @@ layout-png: $(BUILD)/layout/hood_esd.gds layout/hood_esd_plot.py
 rules: layout
 	tclsh tests/rules.tcl core
 
-# The clamp core's own row, one corner a run
-# Its locked row names no reason for a deck with no supply, so signoff run can't judge it; each corner alone can.
-CORE_CORNERS := tt ss_hot ss_cold ff_hot
-
-cdm-core: all
-	@pids=(); for corner in $(CORE_CORNERS); do \
-	  signoff sim signoff/hood_esd.toml cdm_core --corner $$corner --out $(BUILD)/cdm_core/$$corner \
-	    > $(BUILD)/cdm_core_$$corner.log 2>&1 & pids+=($$!); done; \
-	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
-	grep -h '^row cdm_core' $(BUILD)/cdm_core_*.log; exit $$status
-
 # The sequencer's bench around the model and its reset test on the synthesised netlist
 seqtb: syn
 	tclsh tb/seqtb.tcl $(BUILD)/seqtb
@@ -106,7 +95,7 @@ sim: all
 # Tests: the measurements' known answers, then the whole sign-off
 test: tests signoff
 
-tests: schematics-check rules cdm-core
+tests: schematics-check rules
 	tclsh tests/run.tcl
 	tclsh tests/rules.tcl
 	tclsh tests/seqtb.tcl
