@@ -33,6 +33,13 @@ let iclamp_peak_ma = iclamp_peak*1e3
 let lag_max_mv = lag_max*1e3
 let vng_peak_mv = vng_peak*1e3
 
+* Clamp at sleep: from enable falling to the end, where the rail's fall couples into the clamp pin
+meas tran t_en_fall    when v(en)=half fall=1
+meas tran iclamp_sleep max i(vprobe)                                 from=t_en_fall to=t_stop
+meas tran vng_sleep    max v(xdut.xcore.xesd.n_g)                    from=t_en_fall to=t_stop
+let iclamp_sleep_ua = iclamp_sleep*1e6
+let vng_sleep_mv = vng_sleep*1e3
+
 * Checks
 meas tran pg_max       max v(pg)      from=t_en_rise to=t_load
 meas tran timeout_max  max v(timeout) from=0 to=t_stop
@@ -62,6 +69,8 @@ echo "iclamp_peak_ma = $&iclamp_peak_ma"
 echo "lag_max_mv = $&lag_max_mv"
 echo "vng_peak_mv = $&vng_peak_mv"
 echo "vstep_s1_mv = $&vstep_s1_mv"
+echo "iclamp_sleep_ua = $&iclamp_sleep_ua"
+echo "vng_sleep_mv = $&vng_sleep_mv"
 echo "drop_load_mv = $&drop_load_mv"
 echo "failures = $&failures"
 .endc

@@ -2,11 +2,14 @@ Known-answer case of the wake measurement: a clean wake-up
 * ----------------------------------------------------------------------------------------------------------------------
 * wake_clean.sp : clean wake, load and sleep, with known figures
 * ----------------------------------------------------------------------------------------------------------------------
-* Enable at 0.4 us, rail 10% at 0.74 us and 90% at 2.9 us, PG at 3.6 us, S1 and S2 at 3.0 and 3.2 us.
+* Enable at 0.4 us, rail 10% at 0.74 us and 90% at 2.9 us, PG at 3.6 us, S1 and S2 at 3.0 and 3.2 us; after
+* enable falls at 7.5 us, a 98 uA clamp spike and 0.8 mV on the clamp gate, under the wake-up's peaks.
 * expect t_pg_us        = 3.200  0.002
 * expect t_ramp_us      = 2.160  0.005
 * expect vstep_s1_mv    = 79.8   0.5
 * expect iclamp_peak_ma = 0.300  0.001
+* expect iclamp_sleep_ua = 98.0   0.5
+* expect vng_sleep_mv   = 0.80   0.05
 * expect lag_max_mv     = 150.0  0.5
 * expect vng_peak_mv    = 60.0   0.5
 * expect drop_load_mv   = 20.0   0.5
@@ -27,7 +30,8 @@ vsup vdd 0 {vdd}
 ven  en 0 pwl(0 0 0.4u 0 0.405u {vdd} 7.5u {vdd} 7.505u 0)
 xdut vdd 0 vddg vddg_esd 0 0 0 en pg timeout hood
 + t_a=0.45u t_b=1.45u t_s1=3.0u t_s2=3.2u t_s3=3.4u t_off=7.52u t_off2=7.52u t_on_stuck=7.52u
-+ i1=0.3m t1=1.0u i2=0.1m t2=2.0u lag1=0.15 tl1=1.2u lag2=0.1 tl2=2.2u vng1=0.06 tg1=1.5u vng2=0.03 tg2=2.4u t_pg=3.6u t_pg_off=7.52u
++ i1=0.3m t1=1.0u i2=0.1m t2=2.0u lag1=0.15 tl1=1.2u lag2=0.1 tl2=2.2u vng1=0.06 tg1=1.5u vng2=0.03 tg2=2.4u
++ i3=0.098m t3=7.6u vng3=0.8m tg3=7.7u t_pg=3.6u t_pg_off=7.52u
 vprobe vddg vddg_esd 0
 rpg pg 0 1meg
 rto timeout 0 1meg
