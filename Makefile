@@ -15,7 +15,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 .PHONY: all netlists cosim syn layout extract layout-png rules sim test tests schematics-check signoff crossings \
         plots seqtb flow clean
 
-all: netlists cosim syn layout extract
+all: netlists cosim syn layout extract header-layout header-extract
 
 # Leaf netlists
 # xschem comments out the top cell's .subckt lines; they are restored so that the file can be included as it is.
@@ -72,13 +72,33 @@ $(BUILD)/extracted/hood_esd_merged.spice: $(BUILD)/layout/hood_esd.gds $(NETLIST
 	signoff extract signoff/hood_esd.toml hood_esd
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/hood_esd.spice $@
 
-# Picture of the drawn core, by KLayout
-layout-png: $(BUILD)/layout/hood_esd.gds layout/hood_esd_plot.py
-	PDK_ROOT=$(PDK_ROOT) klayout -zz -r layout/hood_esd_plot.py
+# Header layout, drawn in Magic, and its extraction with the fingers merged
+# The merged netlist is made from the extraction, so the configuration's 'extracted' is emptied for it (-D merged=).
+.PHONY: header-layout header-extract
 
-# The project's own LU.b and wide-metal spacing check of the drawn core
-rules: layout
+header-layout: $(BUILD)/layout/hood_header.gds
+
+$(BUILD)/layout/hood_header.gds: layout/hood_header.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/hood_header.log 2>&1
+	test -s $@
+
+header-extract: $(BUILD)/extracted/hood_header_merged.spice
+
+$(BUILD)/extracted/hood_header_merged.spice: $(BUILD)/layout/hood_header.gds $(NETLISTS) layout/merge_fingers.tcl
+	signoff extract -D merged= signoff/hood_header.toml hood_header
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/hood_header.spice $@
+
+# Pictures of the drawn core and header, by KLayout
+layout-png: $(BUILD)/layout/hood_esd.gds $(BUILD)/layout/hood_header.gds layout/plot.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_esd -r layout/plot.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_header -rd size=900x840 -r layout/plot.py
+
+# The project's own LU.b and wide-metal spacing check of the drawn core and header
+rules: layout header-layout
 	tclsh tests/rules.tcl core
+	tclsh tests/rules.tcl core $(BUILD)/layout/hood_header.gds hood_header
 
 # The sequencer's bench around the model and its reset test on the synthesised netlist
 seqtb: syn
@@ -92,8 +112,10 @@ flow:
 sim: all
 	signoff sim signoff/hood.toml $(BENCH) --corner $(CORNER)
 
-# Tests: the measurements' known answers, then the whole sign-off
-test: tests signoff
+# Tests: the measurements' known answers beside the whole sign-off
+# The sign-off sets the run's length, so the tests run alongside it; -O keeps each one's output together.
+test: all
+	$(MAKE) --no-print-directory -O -j2 tests signoff
 
 tests: schematics-check rules
 	tclsh tests/run.tcl
@@ -108,14 +130,17 @@ schematics-check:
 	diff -u xschem/hood_pgcmp.sch $(BUILD)/gen/hood_pgcmp.sch
 	diff -u xschem/hood_clamp.sch $(BUILD)/gen/hood_clamp.sch
 
-# Both configurations side by side: the clamp core's run ends well inside the macro's.
+# The three configurations side by side: the clamp core's and the header's runs end well inside the macro's.
 signoff: all
 	@mkdir -p $(BUILD)/signoff
 	status=0; \
 	signoff run signoff/hood_esd.toml --out $(BUILD)/signoff/hood_esd > $(BUILD)/signoff/hood_esd.log 2>&1 & core=$$!; \
+	signoff run signoff/hood_header.toml --out $(BUILD)/signoff/hood_header > $(BUILD)/signoff/hood_header.log 2>&1 & \
+	header=$$!; \
 	signoff run signoff/hood.toml --out $(BUILD)/signoff/hood || status=1; \
 	wait $$core || status=1; \
-	echo; cat $(BUILD)/signoff/hood_esd.log; exit $$status
+	wait $$header || status=1; \
+	echo; cat $(BUILD)/signoff/hood_esd.log; echo; cat $(BUILD)/signoff/hood_header.log; exit $$status
 
 # Crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := wake cdm tlp drop leak trip
@@ -128,6 +153,23 @@ crossings: all
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --samples 0 --corner $(CROSSINGS) \
 	  --out $(BUILD)/crossings | tee $(BUILD)/crossings.log || status=$$?; \
 	tclsh sweeps/crossings_doc.tcl $(BUILD)/crossings $(BUILD)/crossings.log doc/crossings.rst && exit $$status
+
+# One main header segment against its channel length, outside CI
+# Drop at ss_hot and off-state current at ff_hot, each scaled to three segments of 2620 um (sweeps/header_l.sp).
+.PHONY: header-l
+HEADER_L_OUT ?= $(BUILD)/header_l
+HEADER_L     := $(HEADER_L_OUT)/spec/header_l
+
+header-l: netlists
+	@mkdir -p $(dir $(HEADER_L_OUT))
+	set -o pipefail; \
+	signoff sim sweeps/header_l.toml header_l --corner ss_hot,ff_hot --out $(HEADER_L_OUT) | tee $(HEADER_L_OUT).log
+	@awk -F' = ' 'FNR == 1 { ff = FILENAME ~ /ff_hot/ } \
+	  !ff && /^vdrop_mv_/ { d[substr($$1, 10)] = $$2 } ff && /^ioff_ua_/ { i[substr($$1, 9)] = $$2 } \
+	  END { printf "%-6s %14s %14s %16s %16s\n", "L um", "drop mV ss_hot", "off uA ff_hot", "drop x off", "off uA at 17 mV"; \
+	        n = split("013 020 030 040", l, " "); \
+	        for (k = 1; k <= n; k++) printf "%-6.2f %14.2f %14.2f %16.1f %16.2f\n", l[k] / 100, d[l[k]], i[l[k]], \
+	          d[l[k]] * i[l[k]], d[l[k]] * i[l[k]] / 17 }' $(HEADER_L)/ss_hot/run.log $(HEADER_L)/ff_hot/run.log
 
 # The datasheet's curves, from runs of the benches, outside CI
 # gnuplot is installed from Debian when it is missing.

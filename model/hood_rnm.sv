@@ -24,14 +24,15 @@
 // Integration: backward Euler on a fixed step T_STEP, so a 1 ohm segment into 1 nF is stable. Each step solves the
 // rail V (v_c and v_rc follow from it in closed form) and then the clamp gate v_g, each by Newton's method inside a
 // bracket; the rail sees the gate of the step before. At time zero the model starts from its own operating point:
-// the idle rail where the header's leakage meets the rail's loads (some 0.75 V at ff_hot before EN).
+// the idle rail where the header's leakage meets the rail's loads (some 0.2 V at ff_hot before EN).
 //
 // Not modelled: the junctions to VSS (the clamp's drain, the header's drains, the ballasts' wells). The model holds
 // for a rail at or above VSS; an ideal current load left on with every segment off drives its rail below VSS, where
 // the transistors' rail would stop at a junction's forward drop.
 //
 // Defaults are the typical corner (tt, 1.2 V, 27 C) as fitted by benches/model/run.tcl from block runs on the
-// transistors (the schematic leaves and the extracted clamp core); a run at another corner passes its own fit.
+// transistors (the extracted header and clamp core, the schematic divider and comparator), `signoff sim signoff/hood.toml
+// model --corner tt`; a run at another corner passes its own fit.
 `timescale 1ns / 1ps
 
 module hood_rnm #(
@@ -41,27 +42,27 @@ module hood_rnm #(
     // Bench decap and the rail's own capacitance
     parameter real C_DECAP      = 1.0e-9,     // F; bench decap, as on the benches
     parameter real R_ESR        = 0.2,        // ohm; its ESR, as on the benches
-    parameter real C_HDR        = 2.64e-12,   // F; header drains on the rail (hood_seg x 3 and hood_seg_trickle, AC)
+    parameter real C_HDR        = 5.409e-12,  // F; header on the rail, every segment off (extracted hood_header, AC)
     parameter real C_CORE       = 2.751e-12,  // F; clamp core's rail pin, detector apart (extracted hood_esd, AC)
     // Trickle segments, g = 1/(R·(1 + A·(VDD − V)))
-    parameter real R_S0A        = 2067.0,     // ohm; S0a: ballast and switch (hood_seg_trickle, ON_A high)
-    parameter real A_S0A        = 0.00171,    // 1/V; its rise of resistance with the voltage across it
-    parameter real R_S0B        = 1221.0,     // ohm; S0b (hood_seg_trickle, ON_B high)
-    parameter real A_S0B        = 0.005433,   // 1/V
-    parameter real T_DLY_S0     = 0.1955,     // ns; SEG_ON to the start of the trickle's edge (kit buffer and driver)
-    parameter real T_EDGE_S0    = 0.06826,    // ns; its 0 to 100% edge
+    parameter real R_S0A        = 2066.0,     // ohm; S0a: ballast and switch (hood_seg_trickle, ON_A high)
+    parameter real A_S0A        = 0.002328,   // 1/V; its rise of resistance with the voltage across it
+    parameter real R_S0B        = 1220.0,     // ohm; S0b (hood_seg_trickle, ON_B high)
+    parameter real A_S0B        = 0.005800,   // 1/V
+    parameter real T_DLY_S0     = 0.1912,     // ns; SEG_ON to the start of the trickle's edge (kit buffer and driver)
+    parameter real T_EDGE_S0    = 0.05379,    // ns; its 0 to 100% edge
     // Main segments S1..S3, each g = 1/(R_ON + (VDD − V)/I_SAT)
-    parameter real R_ON         = 1.483,      // ohm; one segment near VDD (hood_seg, ON high, 10 mV across)
-    parameter real I_SAT        = 0.4192,     // A; from its current into a grounded rail
-    parameter real T_DLY_SEG    = 14.82,      // ns; SEG_ON to the start of the segment's edge on (weak last stage)
-    parameter real T_EDGE_SEG   = 73.73,      // ns; its 0 to 100% edge on, from 10% and 90% of the current
-    parameter real T_DLYOFF_SEG = 0.2239,     // ns; SEG_ON falling to the start of its edge off (strong PMOS)
-    parameter real T_OFF_SEG    = 0.4144,     // ns; its edge off
+    parameter real R_ON         = 1.772,      // ohm; one segment near VDD (hood_seg, ON high, 10 mV across)
+    parameter real I_SAT        = 0.3085,     // A; from its current into a grounded rail
+    parameter real T_DLY_SEG    = 5.719,      // ns; SEG_ON to the start of the segment's edge on (weak last stage)
+    parameter real T_EDGE_SEG   = 71.77,      // ns; its 0 to 100% edge on, from 10% and 90% of the current
+    parameter real T_DLYOFF_SEG = 0.3041,     // ns; SEG_ON falling to the start of its edge off (strong PMOS)
+    parameter real T_OFF_SEG    = 0.3425,     // ns; its edge off
     // Off-state leakage, i_off = I_OFF·e^(D·(VDD − V))·(1 − e^(−(VDD − V)/U_T))
-    parameter real I_OFF_SEG    = 1.402e-8,   // A; one main segment (hood_seg, ON low)
-    parameter real D_OFF_SEG    = 1.023,      // 1/V; its rise with drain bias
-    parameter real I_OFF_TRK    = 4.123e-10,  // A; the trickle cell, both switches off
-    parameter real D_OFF_TRK    = 1.022,      // 1/V
+    // The drawn header's leakage is measured whole, every segment off, and a main segment carries a third of it: the
+    // trickle's switches are 40 of its 7900 um, and it leaks only while the main segments are off too.
+    parameter real I_OFF_SEG    = 1.199e-8,   // A; a third of the header's (extracted hood_header, every ON low)
+    parameter real D_OFF_SEG    = 0.2324,     // 1/V; its rise with drain bias
     // RC detector (extracted hood_esd: ramp and DC)
     parameter real TAU_D0       = 1.987e-7,   // s; τ_d = TAU_D0 + TAU_D1·V, fitted along a ramp of VDD in 2 us
     parameter real TAU_D1       = 5.367e-8,   // s/V
@@ -169,8 +170,7 @@ module hood_rnm #(
         vds = vdd_ - vr;
         i_header = (s[0] * g_trickle(R_S0A, A_S0A, vds) + s[1] * g_trickle(R_S0B, A_S0B, vds)
                     + (s[2] + s[3] + s[4]) * g_main(vds)) * vds
-                   + (3.0 - s[2] - s[3] - s[4]) * i_off(I_OFF_SEG, D_OFF_SEG, vds)
-                   + (1.0 - (s[0] > s[1] ? s[0] : s[1])) * i_off(I_OFF_TRK, D_OFF_TRK, vds);
+                   + (3.0 - s[2] - s[3] - s[4]) * i_off(I_OFF_SEG, D_OFF_SEG, vds);
     endfunction
 
     // Clamp core

@@ -106,8 +106,9 @@ HOOD at the crossings
 -------
 
 Each block's shortest bench ran once at each crossing of the specification's ranges, by the command below, outside
-CI. The configuration is signoff/hood.toml with these corners added (sweeps/crossings.toml), so the clamp core is
-its extracted layout and every other block its schematic. The trip bench ran as one run with no mismatch.
+CI. The configuration is signoff/hood.toml with these corners added (sweeps/crossings.toml), so the clamp core and
+the header are their extracted layouts and every other block its schematic. The trip bench ran as one run with no
+mismatch.
 
 ::
 

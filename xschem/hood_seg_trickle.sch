@@ -60,10 +60,6 @@ C {sg13g2_pr/rppd.sym} 860 -120 0 0 {name=R1 w=3e-6 l=22.5e-6 model=rppd body=VS
 T {3 x 22.5 um, 1.97 kohm at tt; 0.23 mA/um at most} 880 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 -150 0 1 {name=l29 lab=SA}
 C {lab_pin.sym} 860 -90 0 1 {name=l30 lab=VDDG}
-C {sg13g2_pr/cap_cpara.sym} 1060 -120 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-T {gate wire} 1080 -140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1060 -150 0 1 {name=l31 lab=GA}
-C {lab_pin.sym} 1060 -90 0 1 {name=l32 lab=VSS}
 T {S0b driver} 120 60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 120 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 120 0 0 {name=l33 lab=ON_B}
@@ -107,7 +103,3 @@ C {sg13g2_pr/rppd.sym} 860 240 0 0 {name=R2 w=4e-6 l=17e-6 model=rppd body=VSS s
 T {4 x 17 um, 1.12 kohm at tt; 0.2 mA/um at most} 880 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 210 0 1 {name=l61 lab=SB}
 C {lab_pin.sym} 860 270 0 1 {name=l62 lab=VDDG}
-C {sg13g2_pr/cap_cpara.sym} 1060 240 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-T {gate wire} 1080 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1060 210 0 1 {name=l63 lab=GB}
-C {lab_pin.sym} 1060 270 0 1 {name=l64 lab=VSS}

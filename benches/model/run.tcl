@@ -6,8 +6,9 @@
 # SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_CORNER set. Every deck runs in SIGNOFF_DIR, one ngspice thread each, at most
 # two at a time: the whole macro's wake-up (wake.sp) beside the block decks, which run one after another.
 #
-#   trickle.sp    S0a and S0b currents against the rail, off-state leakage, rail capacitance, turn-on edge
-#   seg.sp        a main segment's current on and off, rail capacitance, edges on and off
+#   trickle.sp    S0a and S0b currents against the rail, the header's off-state leakage and rail capacitance,
+#                 the trickle's turn-on edge
+#   seg.sp        a main segment's current on, its edges on and off
 #   core.sp       the extracted clamp core: detector lag on a ramp, rhigh, gate node capacitances, the inverter's
 #                 and the clamp's transistors with their terminals forced, the inverter's transfer
 #   cmp.sp        divider ratio and current, comparator trip on a slow ramp, delay of a fall
@@ -176,13 +177,12 @@ fit {
     lassign [hoodfit::fit_edge 410.05e-9 [figure $seg t_off90] [figure $seg t_off10]] delay edge
     dict set p T_DLYOFF_SEG [expr {$delay * 1e9}]
     dict set p T_OFF_SEG [expr {$edge * 1e9}]
-    lassign [hoodfit::fit_leak [hoodfit::read_table $dir/seg_off.dat] $vdd $ut] i0 d
-    dict set p I_OFF_SEG $i0
+    # The drawn header's off-state leakage is measured whole; a main segment carries a third of it (the trickle's
+    # switches are 40 of its 7900 um)
+    lassign [hoodfit::fit_leak [hoodfit::read_table $dir/header_off.dat] $vdd $ut] i0 d
+    dict set p I_OFF_SEG [expr {$i0 / 3.0}]
     dict set p D_OFF_SEG $d
-    lassign [hoodfit::fit_leak [hoodfit::read_table $dir/trickle_off.dat] $vdd $ut] i0 d
-    dict set p I_OFF_TRK $i0
-    dict set p D_OFF_TRK $d
-    dict set p C_HDR [expr {3 * [figure $seg c_seg] + [figure $trickle c_trk]}]
+    dict set p C_HDR [figure $trickle c_hdr]
     # Clamp core
     dict set p C_CORE [figure $core c_core]
     lassign [hoodfit::fit_tau [hoodfit::read_table $dir/core_ramp.dat 2] 0.1e-6 1.95e-6] tau0 tau1

@@ -1,35 +1,27 @@
 HOOD model bench: main header segment
 * ----------------------------------------------------------------------------------------------------------------------
-* seg.sp : one main segment's current against the rail, on and off, its rail capacitance and its edges
+* seg.sp : one main segment's current against the rail when on, and its edges
 * ----------------------------------------------------------------------------------------------------------------------
-* model_inc.spice (written by run.tcl in the run folder) holds the corner's models and the cells.
-* ON reaches the segment's driver through a kit buffer on VDD, as in hood_core.
+* model_inc.spice (written by run.tcl in the run folder) holds the corner's models and the cells. The header is drawn,
+* so S1 is run inside it (its extraction), with the trickle and S2, S3 held off; their leakage, some nA, is in the
+* on-current. ON reaches the segment's driver through a kit buffer on VDD, as in hood_core.
 .include model_inc.spice
 .csparam vnom={vdd}
 
 vsup  vdd    0 {vdd}
 von   on_src 0 0
+voff  off_src 0 0
 xbuf  on on_src vdd 0 sg13g2_buf_2
+xbufo off off_src vdd 0 sg13g2_buf_2
 vrail rail   0 0
-xdut  vdd 0 rail on gate hood_seg
+xdut  vdd 0 rail off off on off off hood_header
 
 .control
-* The current into the rail, i(vrail), against the rail voltage: on, then off
+* The current into the rail, i(vrail), against the rail voltage, S1 on
 alter von dc = $&vnom
 dc vrail 0 $&vnom 5m
 wrdata seg_on.dat i(vrail)
 alter von dc = 0
-dc vrail 0 $&vnom 5m
-wrdata seg_off.dat i(vrail)
-
-* Capacitance on the rail pin, segment off, rail at half the supply: the imaginary part at 100 MHz
-let vhalf = vnom/2
-alter vrail dc = $&vhalf
-alter vrail ac = 1
-ac lin 1 100meg 100meg
-let c_seg = -imag(i(vrail))/(2*pi*100e6)
-print c_seg
-alter vrail ac = 0
 
 * Edges into a rail held 50 mV under the supply: ON rises at 10 ns and falls at 410 ns (mid-edge 10.05 and 410.05 ns)
 let vheld = vnom - 0.05

@@ -1,8 +1,10 @@
 HOOD model bench: trickle segments S0a and S0b
 * ----------------------------------------------------------------------------------------------------------------------
-* trickle.sp : ballast currents against the rail, off-state leakage, rail capacitance and turn-on edge of the trickle
+* trickle.sp : ballast currents against the rail, the header's off-state leakage and rail capacitance, and the
+*              trickle's turn-on edge
 * ----------------------------------------------------------------------------------------------------------------------
-* model_inc.spice (written by run.tcl in the run folder) holds the corner's models and the cells.
+* model_inc.spice (written by run.tcl in the run folder) holds the corner's models and the cells. The header is drawn,
+* so the trickle is run inside it (its extraction), with the main segments held off.
 * The switches are driven as in hood_core: each ON through a kit buffer on VDD.
 .include model_inc.spice
 .csparam vnom={vdd}
@@ -10,13 +12,15 @@ HOOD model bench: trickle segments S0a and S0b
 vsup  vdd  0 {vdd}
 va    ona_src 0 0
 vb    onb_src 0 0
+vm    onm_src 0 0
 xbufa ona ona_src vdd 0 sg13g2_buf_2
 xbufb onb onb_src vdd 0 sg13g2_buf_2
+xbufm onm onm_src vdd 0 sg13g2_buf_2
 vrail rail 0 0
-xdut  vdd 0 rail ona onb ga gb hood_seg_trickle
+xdut  vdd 0 rail ona onb onm onm onm hood_header
 
 .control
-* The current into the rail, i(vrail), against the rail voltage, 5 mV apart
+* The current into the rail, i(vrail), against the rail voltage, 5 mV apart: S0a, S0b, then every segment off
 alter va dc = $&vnom
 dc vrail 0 $&vnom 5m
 wrdata trickle_s0a.dat i(vrail)
@@ -26,15 +30,15 @@ dc vrail 0 $&vnom 5m
 wrdata trickle_s0b.dat i(vrail)
 alter vb dc = 0
 dc vrail 0 $&vnom 5m
-wrdata trickle_off.dat i(vrail)
+wrdata header_off.dat i(vrail)
 
-* Capacitance on the rail pin, both switches off, rail at half the supply: the imaginary part at 100 MHz
+* Capacitance on the rail pin, every segment off, rail at half the supply: the imaginary part at 100 MHz
 let vhalf = vnom/2
 alter vrail dc = $&vhalf
 alter vrail ac = 1
 ac lin 1 100meg 100meg
-let c_trk = -imag(i(vrail))/(2*pi*100e6)
-print c_trk
+let c_hdr = -imag(i(vrail))/(2*pi*100e6)
+print c_hdr
 alter vrail ac = 0
 alter vrail dc = 0
 

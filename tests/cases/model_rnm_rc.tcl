@@ -16,7 +16,7 @@ proc model {scratch tag overrides} {
         $root/model/hood_rnm.sv $root/rtl/hood_seq.sv $cells/sg13g2_udp.v $cells/sg13g2_stdcell.v $scratch/fit_$tag.sv 2>@1}
     return [exec vvp -n $scratch/$tag.vvp +vdd=1.2]
 }
-set rc {R_S0A 1000.0 A_S0A 0.0 R_S0B 1e15 T_DLY_S0 0.0 R_ESR 0.0 C_HDR 0.0 C_CORE 0.0 I_OFF_SEG 0.0 I_OFF_TRK 0.0
+set rc {R_S0A 1000.0 A_S0A 0.0 R_S0B 1e15 T_DLY_S0 0.0 R_ESR 0.0 C_HDR 0.0 C_CORE 0.0 I_OFF_SEG 0.0
         R_DIV 1e15 R_DET 1e15 IS_CL 0.0 IS_P 0.0 C_GR 0.0 C_GRC 0.0 V_OS 0.0 T_PG_RISE 0.0}
 set text [model $scratch rc $rc]
 near t_ramp_us [hoodfit::figure $text t_ramp_us] 2.1972 0.003

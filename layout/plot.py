@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------------------------------------------------------
-# hood_esd_plot.py : picture of the drawn clamp core
+# plot.py : picture of a drawn cell, by KLayout
 # ----------------------------------------------------------------------------------------------------------------------
+# klayout -zz -rd cell=NAME [-rd size=WxH] -r layout/plot.py: build/layout/NAME.gds to doc/NAME_layout.png
 import os
 
 import pya
 
-gds   = "build/layout/hood_esd.gds"
-png   = "doc/hood_esd_layout.png"
-size  = (900, 820)
+cell  = globals().get("cell") or "hood_esd"
+size  = tuple(int(value) for value in (globals().get("size") or "900x820").split("x"))
+gds   = f"build/layout/{cell}.gds"
+png   = globals().get("png") or f"doc/{cell}_layout.png"
 props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # Activ, GatPoly, NWell, resistor, Metal2, TopMetal1, TopMetal2, MIM and the labels
