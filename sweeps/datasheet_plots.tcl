@@ -77,7 +77,7 @@ set w [wave $run wake tt {v(en) v(vddg) v(pg) i(vprobe)}]
 set plots $style
 append plots "
 set output '[file join $out wake.png]'
-set multiplot layout 2,1 title 'Sequenced wake-up at tt (schematic, extracted clamp core)'
+set multiplot layout 2,1 title 'Sequenced wake-up at tt (extracted header and clamp core, the rest schematic)'
 set ylabel 'V'
 set xrange \[0:8\]
 plot '$w' using (\$1*1e6):[col $w v(vddg)] with lines lw 2 title 'VDDG', \\

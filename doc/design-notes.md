@@ -36,7 +36,9 @@ delay at 10 mV of overdrive rose to 177 ns at ss_hot against a 200 ns budget. It
 0.55 uA at ss_hot with its gates at VDD, against the clamp's leakage and the divider's 3.5 uA. In the wake runs the
 rail stands at 0.75 V (ff_hot) and 0.14 V (ss_hot) when EN rises, above the 10% point, so t_ramp_us is timed from EN
 there. No row limits the off-state leakage. A longer header channel or a rail discharge in OFF would bring the idle
-rail down, and is left for the corner work.
+rail down, and is left for the corner work. Since the main segments moved to L = 0.3 um (section 9) the rail stands
+at 0.21 V (ff_hot) and 0.19 V (ss_hot) when EN rises (wake, `signoff sim signoff/hood.toml wake --corner
+tt,ss_hot,ss_cold,ff_hot`, extracted header and core).
 
 **Iq is over 20 uA at ff_hot.** The iq bench run at the other corners (`signoff sim signoff/hood.toml iq --corner
 ss_hot,ss_cold,ff_hot`, outside CI) gives 7.39 uA at ss_hot, 6.79 uA at ss_cold and 32.7 uA at ff_hot, with the logic
@@ -188,3 +190,103 @@ excursion. The delay is now inertial: PG_RAW takes a level only once the rail ha
 **The router's checker counted markers that weren't there.** Run in the same OpenROAD session after the parasitic
 extraction, drt::check_drc reported 721 markers on the routed sequencer; alone on the same layout it reports none.
 flow/hood_seq_flow.tcl checks the routing in a session of its own, before the timing sessions.
+
+## 9. Header at L = 0.3 um, drawn
+
+**The header leaked most of the sleeping macro's current at ff_hot.** The 4 mm header at L = 0.13 um passed 26 uA
+into a grounded rail at ff_hot with its gates at VDD, against a goal of 8 uA for the header's share of the sleep
+current. At a fixed L, drop and off-state current trade through the width alone, so their product is what L buys. It
+falls with L while drain-induced barrier lowering falls, and stops near L = 0.3 um. The table is `make header-l`
+(sweeps/header_l.sp): one main segment of 2620 um in fingers of 10 um on the kit's PMOS model, 20/3 mA drawn from it
+at ss_hot and its off-state current into a grounded rail at ff_hot, both scaled to three segments; the last column is
+the off-state current of a header sized for the same 17 mV.
+
+| L (um) | Drop at ss_hot (mV) | Off-state at ff_hot (uA) | Drop x off | Off-state at 17 mV (uA) |
+|---|---|---|---|---|
+| 0.13 | 7.48 | 50.19 | 375.5 | 22.09 |
+| 0.20 | 11.57 | 12.25 | 141.8 | 8.34 |
+| 0.30 | 16.81 | 6.91 | 116.2 | 6.84 |
+| 0.40 | 21.95 | 5.28 | 116.0 | 6.82 |
+
+L = 0.4 um buys nothing over 0.3 um and needs a third more gate and area, and L = 0.2 um misses 8 uA at any drop
+that leaves the metal its share. The main segments are three of 2620 um at L = 0.3 um, 7.86 mm: 16.8 mV at ss_hot on
+the extracted header alone (drop_header, signoff run of signoff/hood_header.toml), inside the 20 mV that leaves the
+metal 3 mV, and 6.9 uA at ff_hot.
+
+**Every driver stage was re-sized for a gate 4.5 times larger.** Each segment's gate holds some 7.3 pF at tt. The last
+stage's PMOS grew from 20 to 90 um, so a fault still turns a segment off within about a nanosecond (the model bench's
+fit at tt: 0.30 ns to the start of the edge and 0.34 ns for it), and the stages before it to 4 um (first PMOS) and
+14 um (second NMOS), the fast path. The weak pull-down that turns a segment on is 2/2 um in place of 0.5/2 um, for an
+edge of 72 ns at tt, so the rail's step at S1 stays at 75 to 91 mV over the four corners against 0.12 V (wake
+vstep_s1_mv, same runs as section 3). The stages that only turn a segment on stay small, since they are off and leak
+while the lane sleeps.
+
+**The fast turn-off lifts the rail at sleep.** When EN falls, the 90 um PMOS lifts the header's gates in a fraction of
+a nanosecond, and their overlap capacitance to the drains kicks the rail some 7 mV over the supply in about 0.1 ns.
+The clamp core's pin capacitance carries that edge: 0.56 mA for about 0.1 ns at ff_hot, against 98 uA with the old
+header, while the clamp's gate rises by 2.1 mV (wake iclamp_sleep_ua and vng_sleep_mv, with the wave read from the same
+ff_hot run). It is displacement current, not conduction, and wake_clamp measures only the wake-up, so it is printed as
+a figure and given in the datasheet; a slower turn-off would cut it, at the cost of the fault's response.
+
+**The model bench could no longer run a segment alone.** Once the header is drawn, the netlist that the benches
+simulate holds it as one flat extracted cell, with no hood_seg or hood_seg_trickle inside. The model bench now runs
+the extracted header with one segment on and the rest held off: S1 for the main segments' on-current and edges, S0a
+and S0b for the ballasts, and every segment off for the leakage and the rail capacitance. The leakage is the whole
+header's, so a main segment carries a third of it in the model and the trickle's own term is gone; the trickle's
+switches are 40 of the header's 7900 um and it leaks only when the main segments are off too. The model still agrees
+with the transistors within 0.1% on the wake-up time at tt (model bench, `signoff sim signoff/hood.toml model
+--corner tt`).
+
+**The header's metal, VDD pin to VDDG pin.** The extraction holds capacitance only, so the header's metal is
+estimated by hand from the drawn layout (147.7 x 105.2 um). Sheet and cut values are from the SG13G2 Process
+Specification, Rev. 1.2, tables 2.13 (resistances) and 2.14 (contact and via resistances): typical Metal1 110,
+Metal2 to 5 88, TopMetal1 18 and TopMetal2 11 mohm/sq, contact 17, Via1 to 4 9, TopVia1 2.2 and TopVia2 1.1 ohm a
+cut, and the maxima 135, 103, 21 and 14.5 mohm/sq and 22, 20, 4 and 2.2 ohm. Each row's current (a sixth of the
+total) enters through its finger columns; the bands (Metal3 to 5 in parallel) and the straps are solved as resistive
+lines, and the plates are taken as reached at their middle, where the pins are labelled.
+
+| Piece | Drawn | VDD, typical / high (mohm) | VDDG, typical / high (mohm) |
+|---|---|---|---|
+| TopMetal2 plates | 2 a net, 103.7 x 15.9 um | 3.0 / 3.9 | 3.0 / 3.9 |
+| TopVia2 | 288 / 336 cuts | 3.9 / 7.8 | 3.4 / 6.7 |
+| TopMetal1 straps | 6 / 7 of 6.0 x 78.6 um | 0.7 / 0.9 | 0.7 / 0.9 |
+| TopVia1 | 1,512 / 1,764 cuts | 1.5 / 2.7 | 1.3 / 2.3 |
+| Bands, Metal3 to 5 | 103.7 x 12.3 um (6.7 um at the ends) | 0.1 / 0.1 | 0.1 / 0.2 |
+| Via3 and Via4 | 2 x 16,848 / 2 x 16,200 cuts | 1.1 / 2.4 | 1.1 / 2.5 |
+| Via2 | 4,488 / 4,356 cuts | 2.0 / 4.5 | 2.0 / 4.5 |
+| Metal1 and Metal2 columns | 408 / 396 columns, 0.26 and 0.20 x 9.8 um | 0.4 / 0.5 | 0.4 / 0.5 |
+| Via1 | 9,792 / 9,504 cuts | 0.9 / 2.1 | 0.9 / 2.1 |
+| Contacts | 11,832 / 11,484 | 1.5 / 1.9 | 1.5 / 1.9 |
+| Total | | 15.1 / 26.8 | 14.5 / 25.5 |
+
+The two nets add about 30 mohm typical and 52 mohm at the kit's high values; at 105 C, with the metals' temperature
+coefficients of 3,500 to 3,800 ppm/K taken for the cuts too, about 38 and 67 mohm, inside the 0.15 ohm budget. The cuts
+carry some 80% of it, TopVia2 the most. At 20 mA the metal drops 0.6 mV (typical, 27 C); at 105 C it drops 0.76 mV
+(typical) to 1.35 mV (high values), so with the extracted device's 16.8 mV at ss_hot the header drops 17.6 to 18.2 mV
+against the 20 mV it is given.
+At 2 A the metal drops 59 to 134 mV. Should the macro reach each plate from one end rather than its middle, the plates
+rise to about 12 mohm a net, the worst total to about 98 mohm and the 20 mA drop to 18.8 mV, still inside both.
+
+**The straps at the 2 A peak are over the kit's DC current figures.** A rail short in ON draws about 2 A through the
+header for some 400 ns before the fault turns it off (mode_short_on). The kit gives only DC current densities, for
+11 years at 105 C (Process Specification, table 2.15: TopMetal1 15 and TopMetal2 16 mA/um, Metal1 1 and Metal2 2
+mA/um, TopVia1 1.4, TopVia2 10 and Via1 to 4 0.4 mA a cut), and nothing for a pulse. At 2 A the VDD straps reach
+15.0 mA/um, the inner VDDG straps 16.7 to 18.1 mA/um (up to 21% over, since three VDDG bands are fed from one side),
+the TopMetal2 plates 31 mA/um reached at their middle and 63 from one end, the finger columns' Metal1 and Metal2
+3.6 and 2.2 times their figure, and TopVia1 and Via2 just over; the other cuts are inside. At the 20 mA load every
+piece is under about 1% of its figure, and at the 200 mA overload that ON may keep, about 12% of the straps'. These
+figures limit electromigration, which goes with the average current; one 400 ns pulse a fault warms the straps by
+about 0.5 K and the columns by about 1 K. The straps are kept as drawn: 13 straps can be at most 6.46 um wide at
+TopMetal1's spacing (7.7% more), and only plates over each band of their own would take the lengthwise current off
+the straps, with each TopVia2 cut then near its 10 mA. How the plates are reached is set when the macro is drawn.
+
+**Both header faults simulated the clean header once it was drawn.** header_well_on_rail and trickle_ballast_half
+patched the schematics and built with `make netlists`, which left the drawn header's extraction, the netlist that the
+benches simulate, as it was. Each now patches the layout script and the schematic together and builds with `make
+netlists header-extract`, which redraws and re-extracts the header, and the faulted drawing still matches its faulted
+schematic. The halved ballast was caught only through wake_ramp at ff_hot, by an idle rail of 0.75 V that the longer L
+removes; it is now aimed at s0a_current, S0a's current into a grounded rail on the header alone, at most 0.8 mA at
+every corner (signoff/hood_header.toml): 0.46 to 0.71 mA clean and 0.85 to 1.34 mA with the fault. In a copy with the
+well fault, mode_short at tt counts 4 failures (1.58 A from the supply into the shorted rail through the well
+diodes, and the gates of S1 to S3 sagging to 0.95 V), against 0 on the clean tree.
+
