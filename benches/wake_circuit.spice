@@ -19,7 +19,7 @@ vref  vref_src 0 {0.9*kdiv*vdd}
 rref  vref_src vref 10k
 
 * Clock, reset and enable
-* 25 MHz through a kit buffer, which makes the edges, as in iq.sp; control inputs through 1 kohm.
+* 25 MHz through a kit buffer, which makes the edges, as in the iq bench; control inputs through 1 kohm.
 vclk   clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 xclkbuf clk clk_src vdd 0 sg13g2_buf_2
 vrst   rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+5n} {vdd})

@@ -1,19 +1,23 @@
-Known-answer case of the iq measurement
+Known-answer case of the iq measurement: the core run
 * ----------------------------------------------------------------------------------------------------------------------
-* iq_known.sp : 9 uA of core and 3 uA of logic, PG high
+* iq_known.sp : 9 uA from the counted supply over 50 whole cycles, PG high
 * ----------------------------------------------------------------------------------------------------------------------
-* expect iq_ua       = 12.0 0.01
-* expect iq_logic_ua = 3.0  0.01
+* 1.2 V over 133.333 kohm is 9 uA. The uncounted supply's 30 uA must not show.
+* expect iq_core_ua = 9.000 0.005
 .param t_from=5.0u t_to=7.0u
 .csparam vnom=1.2
 .csparam t_from={t_from}
 .csparam t_to={t_to}
-vcore  vdd 0 1.2
-vlogic vdd_logic vdd 0
+.csparam t_clk=40n
+vcount vdd 0 1.2
+vseq   vdd_seq 0 1.2
 rcore  vdd 0 133.3333k
-rlogic vdd_logic 0 400k
+rseq   vdd_seq 0 40k
 vpg    pg 0 pwl(0 0 1u 0 1.005u 1.2)
 rpg    pg 0 1meg
 .tran 5n 7u
+.control
+set part = core
+.endc
 .include benches/meas/iq.ctl
 .end

@@ -1,0 +1,20 @@
+Known-answer case of the iq measurement: a logic run that names no gated clock
+* ----------------------------------------------------------------------------------------------------------------------
+* iq_no_gclk.sp : the clock gate can't be checked, so the run must fail
+* ----------------------------------------------------------------------------------------------------------------------
+* expect error
+.param t_from=1.81u t_to=2.01u
+.csparam vnom=1.2
+.csparam t_from={t_from}
+.csparam t_to={t_to}
+.csparam t_clk=40n
+vcount vdd_logic 0 1.2
+rlogic vdd_logic 0 400k
+vpg    pg 0 pwl(0 0 1u 0 1.005u 1.2)
+rpg    pg 0 1meg
+.tran 1n 2.01u
+.control
+set part = logic
+.endc
+.include benches/meas/iq.ctl
+.end

@@ -1,0 +1,13 @@
+Known-answer case of the iq bench's sum: the logic log does not exist, so the sum must fail
+* ----------------------------------------------------------------------------------------------------------------------
+* iq_sum_no_log.sp : benches/iq/sum.tcl on the logs iq_sum_core.txt and iq_sum_none.txt
+* ----------------------------------------------------------------------------------------------------------------------
+* expect error
+* The circuit is only there for ngspice to run the control section.
+vdummy a 0 1
+rdummy a 0 1k
+.control
+op
+shell tclsh benches/iq/sum.tcl tests/cases/iq_sum_core.txt tests/cases/iq_sum_none.txt
+.endc
+.end

@@ -96,6 +96,42 @@ iq_logic_ua 2.2486 against 8.7012 and 2.2495. Two other ways were tried and not 
 the deck halved the time again (342 s) but moved iq_logic_ua by 3.6%. Starting the rail charged by `.ic`, to skip
 the ramp, stopped the transient with 'timestep too small' at the clock buffer 60 ns after enable.
 
+**The iq bench now runs in two halves, side by side.** The whole macro on transistors still took 952 s at tt once the
+header was drawn at L = 0.3 um (the deck benches/iq.sp of commit feae474, `signoff sim signoff/hood.toml iq --corner
+tt`), and it set CI's length. The quantity is unchanged: the enabled, unloaded macro in ON, its logic on the kit's
+cells. The analog core is woken by the sequencer in d_cosim (benches/iq/core.sp, its buffers on a supply not
+counted), and the synthesised sequencer is woken alone, loaded by the core's input buffers (benches/iq/logic.sp);
+benches/iq/run.tcl runs both at once, one thread each, and adds their currents. Both average whole clock cycles by
+integrating the charge, since `meas avg` runs a step past its window and read 2.5% high over a few clock edges.
+
+| Run, at tt | iq_ua | core | logic | Wall time |
+|---|---|---|---|---|
+| Whole macro, one deck (benches/iq.sp, commit feae474) | 8.8604 | 6.6117 | 2.2487 | 952 s |
+| Two halves (benches/iq/run.tcl, same command on this tree) | 8.8540 | 6.5998 | 2.2542 | 265 s (core 34 s, logic 254 s) |
+
+The two agree within 0.07%. The logic's run uses KLU, which took 312 s in place of 409 s with ngspice's own solver
+for the same figure within 0.06%, and a 1 ns print step: at 5 ns the core's run stopped with 'timestep too small' at a
+clock edge at ss_hot. At ff_hot the split bench reads 35.2 uA (core 30.6, logic 4.6), over the 20 uA that the
+specification sets at tt only; the re-sized drivers leak about 2.5 uA of it.
+
+**The sleep bench.** benches/sleep.sp holds the macro asleep from its operating point: EN low, RST_N high, the clock
+running, the rail held at 0 V by a source that takes the header's off-state current, the sequencer synthesised on the
+kit's cells on a supply of its own. With KLU the operating point failed every stepping and fell back to a transient
+one that ran over 5 minutes at tt; with ngspice's own solver source stepping finds it, and the four corners take about
+a minute on four cores. Figures in uA (`signoff sim signoff/hood.toml sleep`, extracted header and clamp
+core, schematic power-good block):
+
+| Corner | sleep_ua | Logic | Core | Header, into the rail |
+|---|---|---|---|---|
+| tt | 4.668 | 2.238 | 2.430 | 0.049 |
+| ss_hot | 4.585 | 1.986 | 2.599 | 0.706 |
+| ss_cold | 3.725 | 1.952 | 1.774 | 0.002 |
+| ff_hot | 14.98 | 4.305 | 10.68 | 7.136 |
+
+The header's share meets its 8 uA at every corner (row sleep_header). The whole figure misses its goals of 0.5 uA at tt
+and 10 uA at ff_hot: the comparator and its bias draw 2.4 uA at tt and the free-running logic 2.2 uA while the lane
+sleeps, and neither is put to sleep yet. The goals are not rows; they are printed as figures until both are.
+
 ## 6. Clamp core layout
 
 **The MIM generator refused the detector's capacitor.** The kit's cap_cmim generator stops at 30 um a side, and the
