@@ -87,6 +87,9 @@ export NUM_CORES              = 2
 }]
 
 # The flow, synthesis to GDS and the abstract
+# Its goals run in order: under a parallel make (make test runs -j2) the inherited job server ran finish and
+# generate_abstract at once, and the floorplan found no SDC.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain env($name) }
 set make [list make -C $flow DESIGN_CONFIG=$work/config.mk WORK_HOME=$work FLOW_VARIANT=base]
 if {[catch {exec {*}$make finish generate_abstract >& $work/flow.log}]} { fail "the flow failed, see $work/flow.log" }
 foreach file {6_final.odb 6_final.gds hood_seq.lef} {

@@ -41,10 +41,11 @@ at 0.21 V (ff_hot) and 0.19 V (ss_hot) when EN rises (wake, `signoff sim signoff
 tt,ss_hot,ss_cold,ff_hot`, extracted header and core).
 
 **Iq is over 20 uA at ff_hot.** The iq bench run at the other corners (`signoff sim signoff/hood.toml iq --corner
-ss_hot,ss_cold,ff_hot`, outside CI) gives 7.39 uA at ss_hot, 6.79 uA at ss_cold and 32.7 uA at ff_hot, with the logic
-at 1.99, 1.96 and 4.59 uA. At ff_hot the clamp's own 19 uA of leakage (leak bench) is most of it. The iq row names
-the typical corner alone, where the macro draws 8.70 uA, so no row is missed. A longer or narrower clamp would cut
-the leakage, and is weighed against the cdm margin in the corner work.
+ff_hot,ss_hot,ss_cold`, outside CI, on the header drawn at L = 0.3 um) gives 7.44 uA at ss_hot, 6.76 uA at ss_cold
+and 35.2 uA at ff_hot, with the logic at 2.00, 1.96 and 4.57 uA. At ff_hot the clamp's own 19 uA of leakage (leak
+bench) is most of it, and the header's re-sized drivers add about 2.5 uA against the 32.7 uA of the 4 mm header at
+L = 0.13 um. The iq row names the typical corner alone, where the macro draws 8.85 uA, so no row is missed. A longer
+or narrower clamp would cut the leakage, and is weighed against the cdm margin in the corner work.
 
 ## 4. Sequencer
 
@@ -226,6 +227,12 @@ excursion. The delay is now inertial: PG_RAW takes a level only once the rail ha
 **The router's checker counted markers that weren't there.** Run in the same OpenROAD session after the parasitic
 extraction, drt::check_drc reported 721 markers on the routed sequencer; alone on the same layout it reports none.
 flow/hood_seq_flow.tcl checks the routing in a session of its own, before the timing sessions.
+
+**The flow failed once make test ran its two halves in parallel.** With `make -O -j2 tests signoff`, signoff's flow
+bench inherited the parallel make's job server, and the flow's own make ran its goals finish and generate_abstract at
+once: the floorplan stopped at once on a missing 2_1_floorplan.sdc, and the five flow rows gave no value (CI on a clean
+clone at commit c5db07e). flow/hood_seq_flow.tcl now clears MAKEFLAGS and its kin before it calls the flow, and the
+flow run with MAKEFLAGS=-j2 set routes with 0 violations and the same slacks as before.
 
 ## 9. Header at L = 0.3 um, drawn
 
