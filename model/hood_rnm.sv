@@ -45,10 +45,10 @@ module hood_rnm #(
     parameter real C_HDR        = 5.409e-12,  // F; header on the rail, every segment off (extracted hood_header, AC)
     parameter real C_CORE       = 2.751e-12,  // F; clamp core's rail pin, detector apart (extracted hood_esd, AC)
     // Trickle segments, g = 1/(R·(1 + A·(VDD − V)))
-    parameter real R_S0A        = 2066.0,     // ohm; S0a: ballast and switch (hood_seg_trickle, ON_A high)
-    parameter real A_S0A        = 0.002328,   // 1/V; its rise of resistance with the voltage across it
-    parameter real R_S0B        = 1220.0,     // ohm; S0b (hood_seg_trickle, ON_B high)
-    parameter real A_S0B        = 0.005800,   // 1/V
+    parameter real R_S0A        = 2067.0,     // ohm; S0a: ballast and switch (hood_seg_trickle, ON_A high)
+    parameter real A_S0A        = 0.001704,   // 1/V; its rise of resistance with the voltage across it
+    parameter real R_S0B        = 1221.0,     // ohm; S0b (hood_seg_trickle, ON_B high)
+    parameter real A_S0B        = 0.005430,   // 1/V
     parameter real T_DLY_S0     = 0.1912,     // ns; SEG_ON to the start of the trickle's edge (kit buffer and driver)
     parameter real T_EDGE_S0    = 0.05379,    // ns; its 0 to 100% edge
     // Main segments S1..S3, each g = 1/(R_ON + (VDD − V)/I_SAT)

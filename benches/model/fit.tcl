@@ -305,6 +305,22 @@ proc hoodfit::fit_ekv {points ut} {
 # Block fits
 # ----------------------------------------------------------------------------------------------------------------------
 
+# One segment's own current: rows {V I} with that segment on, less the rows {V I} of the header with every segment
+# off at the same rail voltages, since the other segments leak into the rail beside it: rows {V I}
+proc hoodfit::less_leak {rows off} {
+    if {[llength $rows] != [llength $off]} {
+        error "a table of [llength $rows] rows less one of [llength $off]"
+    }
+    set own {}
+    foreach row $rows base $off {
+        lassign $row v i
+        lassign $base v_off i_off
+        if {abs($v - $v_off) > 1e-9} { error "rail voltages $v and $v_off differ between the tables" }
+        lappend own [list $v [expr {$i - $i_off}]]
+    }
+    return $own
+}
+
 # Ballast and switch: the current into the rail against the rail voltage, rows {V I}, fitted as
 # (VDD − V)/I = R·(1 + A·(VDD − V)) over 20 mV and more across it: {R A worst_error_pct}
 proc hoodfit::fit_ballast {rows vdd} {

@@ -158,11 +158,13 @@ proc fit {script} {
 
 set p [dict create TEMP_C $temp]
 fit {
-    # Header
-    lassign [hoodfit::fit_ballast [hoodfit::read_table $dir/trickle_s0a.dat] $vdd] r a err_s0a
+    # Header: each trickle segment's own current, less the leakage of the segments held off beside it, which the
+    # model adds apart (at ff_hot some 7 uA, a quarter of S0a's current near the top of the ramp)
+    set off [hoodfit::read_table $dir/header_off.dat]
+    lassign [hoodfit::fit_ballast [hoodfit::less_leak [hoodfit::read_table $dir/trickle_s0a.dat] $off] $vdd] r a err_s0a
     dict set p R_S0A $r
     dict set p A_S0A $a
-    lassign [hoodfit::fit_ballast [hoodfit::read_table $dir/trickle_s0b.dat] $vdd] r a err_s0b
+    lassign [hoodfit::fit_ballast [hoodfit::less_leak [hoodfit::read_table $dir/trickle_s0b.dat] $off] $vdd] r a err_s0b
     dict set p R_S0B $r
     dict set p A_S0B $a
     lassign [hoodfit::fit_edge 10.05e-9 [figure $trickle ta_10] [figure $trickle ta_90]] delay edge
@@ -179,7 +181,7 @@ fit {
     dict set p T_OFF_SEG [expr {$edge * 1e9}]
     # The drawn header's off-state leakage is measured whole; a main segment carries a third of it (the trickle's
     # switches are 40 of its 7900 um)
-    lassign [hoodfit::fit_leak [hoodfit::read_table $dir/header_off.dat] $vdd $ut] i0 d
+    lassign [hoodfit::fit_leak $off $vdd $ut] i0 d
     dict set p I_OFF_SEG [expr {$i0 / 3.0}]
     dict set p D_OFF_SEG $d
     dict set p C_HDR [figure $trickle c_hdr]

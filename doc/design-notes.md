@@ -280,6 +280,17 @@ switches are 40 of the header's 7900 um and it leaks only when the main segments
 with the transistors within 0.1% on the wake-up time at tt (model bench, `signoff sim signoff/hood.toml model
 --corner tt`).
 
+**The trickle's fit held the other segments' leakage.** Run inside the drawn header, S0a's table is its own current and
+the off-state leakage of every segment held off beside it, which the model adds again apart. At ff_hot that is about 7
+uA into a grounded rail and 3 uA with 20 mV across, a quarter of what S0a's table then holds: the ballast fit's worst
+error was 15.2% (S0b 9.1%) and the model's wake-up ran 4.0% ahead of the transistors' (CI on a clean clone at commit
+94161e1; met, the limit is 10%). The fit now takes each trickle segment's table less the every-segment-off table at the
+same rail voltages (hoodfit::less_leak, with a known-answer case): the worst fit error at ff_hot is 0.12% and the
+wake-up error 1.55% (`signoff sim signoff/hood.toml model`, four corners), and the typical defaults of model/hood_rnm.sv
+were refitted. What is left at ff_hot is the idle rail, 269 mV in the model against 212 mV on transistors: it is the
+balance of two exponential leakages, the header's and the clamp's, and a 57 mV start makes the model's ramp about 80 ns
+shorter.
+
 **The header's metal, VDD pin to VDDG pin.** The extraction holds capacitance only, so the header's metal is
 estimated by hand from the drawn layout (147.7 x 105.2 um). Sheet and cut values are from the SG13G2 Process
 Specification, Rev. 1.2, tables 2.13 (resistances) and 2.14 (contact and via resistances): typical Metal1 110,
