@@ -12,8 +12,9 @@ The plan was reviewed before any circuit was drawn, by hand estimate from the ki
 worked as a concrete failing case. A second reading of the plan and the specification added case S1. The table
 below gives each case, its severity, the fix taken into the plan, the test or run that covers it, and where it stands.
 A case is closed when that test or run has been made with its figures in range. Figures name their run and say
-whether they come from the schematic or from the extracted clamp core; where a run puts the core in the macro, the
-other blocks are schematic.
+whether they come from the schematic or from an extracted layout. Unless a row says otherwise, "the CI run" is CI on
+a clean clone at commit a95da79 (`bash .ci/run`, empty HOME), where every bench of hood.toml simulates the extracted
+clamp core and the extracted header and the power-good block's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -33,10 +34,10 @@ other blocks are schematic.
      - Two-step trickle: S0a alone, at most 0.8 mA at every corner, until the rail passes about 0.5 V, then S0b.
        Lag margin budgeted at every corner, ff_hot binding. Trigger NMOS long enough to hold N_G at a low rail.
      - wake at every corner: iclamp_peak_ma, lag_max_mv, vng_peak_mv; the crossings
-     - Closed at the four corners (signoff run of hood.toml, extracted core): iclamp_peak_ma at most 0.039
+     - Closed at the four corners (signoff run of hood.toml in the CI run): iclamp_peak_ma at most 0.0405
        (ff_hot), lag_max_mv at most 172 (ss_cold), vng_peak_mv at most 109 (ss_cold). Closed at the six crossings
-       (make crossings, doc/crossings.rst): iclamp_peak_ma at most 0.043 (ff, 1.32 V, 105 C, wcs), lag_max_mv at most
-       207 (ff, 1.32 V, 0 C, wcs), where N_G peaks at 14 mV.
+       (make crossings on the drawn header, doc/crossings.rst): iclamp_peak_ma at most 0.044 (ff, 1.32 V, 105 C,
+       wcs), lag_max_mv at most 222 (ff, 1.32 V, 0 C, wcs), where N_G peaks at 77 mV.
    * - R2
      - The detector's rhigh and the ballasts' rppd move apart over corners against a fixed decap, so the ratio of
        detector to ramp time constants spans 2.2 : 1 and does not track.
@@ -65,9 +66,10 @@ other blocks are schematic.
      - Only the synchronisers and the pg_raw filter are clocked in ON, the rest behind the kit's clock gate. The
        iq bench runs the synthesised sequencer on the kit's cell netlists.
      - iq at tt: iq_ua and iq_logic_ua
-     - Closed at tt (signoff run of hood.toml): iq_ua 8.70, iq_logic_ua 2.25. A scratch run of the
-       synthesised sequencer alone with the clock stopped in ON, outside CI and not committed as a bench, read
-       0.024 uA for the logic against 2.25 uA clocked.
+     - Closed at tt (signoff run of hood.toml in the CI run): iq_ua 8.85, of which the logic on the kit's cells
+       2.25 (iq_logic_ua) and the analog core 6.60, each from a run of its own. A scratch run of the synthesised
+       sequencer alone with the clock stopped in ON, outside CI and not committed as a bench, read 0.024 uA for
+       the logic against 2.25 uA clocked.
    * - R5
      - The main segments switch blind into a shorted or loaded rail, and ON has no exit: a short carries about
        1 A until the timeout, a 20 mA load during the ramp makes S1 slew the rail fast enough to fire the clamp.
@@ -76,24 +78,26 @@ other blocks are schematic.
        to FAULT with every segment off and TIMEOUT held until EN falls.
      - The mode benches at tt: a short from before EN, 20 mA in the ramp, 200 mA and a short in ON; the same
        cases in seqtb
-     - Closed on transistors at tt (signoff run of hood.toml, rows mode_short, mode_load_ramp, mode_overload,
-       mode_short_on, all with 0 failures): into a 0.1 ohm short TIMEOUT comes 10.1 us after EN with 1.56 mA from
-       the supply (averaged over 10 ns, against the trickle's 1.68 mA) and the main segments never on; a 20 mA load in the ramp holds the rail at 87 mV and times out
-       with S1 off; 200 mA in ON faults 701 ns after the load; a 0.1 ohm short in ON faults in 381 ns with a 2.0 A
-       header peak. Closed in logic too (row seq_bench, 0 failures): seqtb's cases short_from_en (TIMEOUT exactly
-       250 cycles after S0a, S1 to S3 never on), load_ramp, short_in_on and overload_in_on (FAULT on exactly the
-       8th low sample, TIMEOUT held until EN falls), on the model.
+     - Closed on transistors at tt (rows mode_short, mode_load_ramp, mode_overload, mode_short_on in the CI run,
+       all with 0 failures): into a 0.1 ohm short TIMEOUT comes 10.1 us after EN with 1.57 mA from the supply
+       (averaged over 10 ns, against the trickle's 1.68 mA) and the main segments never on; a 20 mA load in the
+       ramp holds the rail at 87 mV and times out with S1 off; 200 mA in ON takes the rail 19 mV under the trip
+       and faults 462 ns after the load; a 0.1 ohm short in ON faults in 382 ns, the header carrying at most
+       1.06 A after a 2 ps spike of 5.07 A as the bench's ideal switch closes. Closed in logic too (row
+       seq_bench, 0 failures): seqtb's cases short_from_en (TIMEOUT exactly 250 cycles after S0a, S1 to S3 never
+       on), load_ramp, short_in_on and overload_in_on (FAULT on exactly the 8th low sample, TIMEOUT held until EN
+       falls), on the model.
    * - R6
      - With open-loop steps, EN to PG is a count, so the model agrees with the transistors whatever its analog
        parameters.
      - Medium
      - The model's wake-up time is EN to pg_raw's first rise, and S1 waits for pg_raw.
      - model at each corner, clean and with a halved ballast
-     - Closed (signoff run of hood.toml, row model_wake): the model's EN-to-pg_raw time is within 0.8% of the
-       transistors' at every corner. With S0a's ballast drawn at half its length (the planted fault
-       trickle_ballast_half) the time falls alike in both, 2.624 to 2.020 us in the model and 2.627 to 2.021 us on
-       transistors at tt, and wake_ramp fails at ff_hot with 1.36 us (signoff's fault check; the model bench run on
-       the patched copy by signoff sim).
+     - Closed (row model_wake in the CI run): the model's EN-to-pg_raw time is within 1.6% of the transistors'
+       at every corner (1.55% at ff_hot, where the idle rail differs). With S0a's ballast drawn at half its length
+       the time fell alike in both on the header at L = 0.13 um, 2.624 to 2.020 us in the model and 2.627 to
+       2.021 us on transistors at tt (the model bench on the patched copy by signoff sim). On the drawn header that
+       fault is caught by s0a_current (B1).
    * - R7
      - The hold budget does not add up: 250 ns times 0.56 is 140 ns, and a balanced inverter holds N_G for only
        97 ns at ff_hot.
@@ -102,7 +106,7 @@ other blocks are schematic.
        measured to the gate voltage that carries 1.33 A.
      - tlp at ff_hot and ss_hot: vrail_110ns_v, hold_ns
      - Closed (signoff run of hood.toml, extracted core): vrail_110ns_v 1.19 V (ff_hot) and 1.35 V (ss_hot),
-       hold_ns 111.9 and 111.7; at the crossings vrail_110ns_v is at most 1.44 V (ss, 1.08 V, 105 C, bcs).
+       hold_ns 111.9 and 111.7 (the CI run); at the crossings vrail_110ns_v is at most 1.44 V (ss, 1.08 V, 105 C, bcs).
    * - R8
      - A rail-slope limit at 0.5 V cannot be met without pushing the ss_cold ramp past 3 us, and S1 closes a
        57 to 98 mV gap in about 10 ns whatever its gate slew.
@@ -110,7 +114,8 @@ other blocks are schematic.
      - The slope limit is replaced by the lag margin of R1. The S1 step is held to 0.12 V or less with the rail at
        0.9 VDD or more.
      - wake at ff_hot and ss_hot: vstep_s1_mv
-     - Closed (signoff run of hood.toml): vstep_s1_mv 87.6 (ff_hot) and 72.8 (ss_hot).
+     - Closed (signoff run of hood.toml in the CI run, header at L = 0.3 um with its 2/2 um weak pull-down):
+       vstep_s1_mv 90.5 (ff_hot) and 75.4 (ss_hot).
    * - S1
      - The only configuration is of kind models, so nothing holds the drawn clamp core to DRC and LVS. A core
        drawn with a spacing error or with unconnected finger gates still clamps under the limits, because the
@@ -121,10 +126,10 @@ other blocks are schematic.
        the project's own script measures LU.b and wide-metal spacing on it in CI. Both come with the layout.
      - The analog configuration of the clamp core (signoff/hood_esd.toml) and the rule script (layout/rules.drc,
        make rules)
-     - Closed: signoff run of hood_esd.toml gives zero DRC errors and an LVS match, and catches the planted
-       layout fault by LVS; the rule script measures LU.b 5.1 um at worst and no wide-metal spacing error (make
-       rules). cdm_core is met at the four corners (make cdm-core, 1.65 V at ss_hot) but stands in signoff/pending,
-       since its locked row can't be run over the corners by signoff run.
+     - Closed: signoff run of hood_esd.toml in the CI run gives zero DRC errors, an LVS match and cdm_core at
+       most 1.651 V (ss_hot), catches the planted layout fault by LVS, and signs off; the rule script measures LU.b
+       5.1 um at worst and no wide-metal spacing error (make rules). The header, drawn since, has its own
+       configuration (B1, B2).
 
 2. Points from the first circuit's landing
 ------------------------------------------
@@ -144,7 +149,9 @@ table below gives each point, its action and where it stands.
      - The iq bench is CI's critical path, some 20 minutes for 5 us of the whole macro with 137 kit cells.
      - Shorten it without changing what it measures.
      - Closed: the print step that capped ngspice's time step went from 0.5 to 5 ns; the bench ran 720 s in place
-       of 1136 s with iq_ua 8.7004 against 8.7012 (design notes, section 5).
+       of 1136 s with iq_ua 8.7004 against 8.7012. It still set CI's length (952 s on the drawn header), so it now
+       runs the analog core, with the sequencer in d_cosim, and the synthesised logic side by side, in 265 s for
+       8.8540 against 8.8604 uA (design notes, section 5); the whole CI run took 6.8 minutes on 8 cores.
    * - L2
      - At ff_hot the idle rail floats at 0.77 V, so that corner never exercises R1's low-rail region.
      - The crossings at 0 C start from a rail near 0 V and cover it.
@@ -157,3 +164,94 @@ table below gives each point, its action and where it stands.
      - Closed: doc/ holds every document; xschem/gen/schematics.tcl writes hood_div, hood_pgcmp and hood_clamp, and
        make test regenerates them into build/ and fails on any difference.
 
+3. Points from the review of the landed specification
+------------------------------------------------------
+
+The landed macro was run outside the project on its extracted clamp core at the crossings, under larger and
+negative pulses and asleep. No row was missed; three points followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Point
+     - Action
+     - State
+   * - L4
+     - cdm_core can't be judged by signoff run: its deck has no supply node, and the locked row had no reason
+       for that.
+     - The lock gives the reason; the project copies it and drops the pending row.
+     - Closed: signoff run of hood_esd.toml in the CI run judges cdm_core at the four corners, 1.651 V at
+       ss_hot, and signs off.
+   * - L5
+     - The wake bench misses the sleep edge: as EN falls the clamp pin carries a spike (98 uA at the fast
+       corners on the old header) with N_G under 1 mV, displacement current, and the clamp figure is measured
+       only from EN to the load.
+     - Print the sleep's clamp peak and N_G peak; give them in the datasheet.
+     - Closed: the wake bench prints iclamp_sleep_ua and vng_sleep_mv. On the drawn header the fast turn-off
+       makes the spike larger and shorter, 173 to 562 uA for about 0.1 ns (ff_hot the largest), with N_G at most
+       2.1 mV (the CI run; design notes, section 9).
+   * - L6
+     - Most of the sleep current is the comparator and, hot, the header: 2.9 uA at tt and 30 uA at ff_hot with
+       the logic apart, 26.3 uA of it the header.
+     - Main segments at a longer L; the comparator off while asleep.
+     - Open in part. The header at L = 0.3 um leaks 0.049 uA at tt and 7.14 uA at ff_hot into the held rail (row
+       sleep_header, at most 8 uA; the CI run). The comparator is not put to sleep yet: the whole macro asleep
+       draws 4.67 uA at tt and 14.98 uA at ff_hot, against goals of 0.5 and 10 uA.
+
+4. Findings of the review beyond the specification
+--------------------------------------------------
+
+The plan for the work beyond the specification (sleep current, the header at a longer L, the blocks and the whole
+macro drawn) was reviewed with short runs on the kit's models. The table gives each finding, its fix, the test or
+run that closes it, and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 20 20
+
+   * - Id
+     - Finding
+     - Fix
+     - Covered by
+     - State
+   * - B1
+     - The planted fault trickle_ballast_half stops being caught once the header has a longer L (the idle rail
+       falls and the faulted ramp stays inside 1.5 to 3 us), and both header faults simulate a clean header once
+       it is drawn, since they build with `make netlists`.
+     - A drawn block's fault patches its layout script and schematic together and rebuilds layout and
+       extraction. The halved ballast is aimed at S0a's current into a grounded rail, at most 0.8 mA.
+     - signoff's fault checks of hood.toml and hood_header.toml
+     - Closed (the CI run): s0a_current is 0.46 to 0.71 mA clean and 0.85 to 1.34 mA with the fault, which is
+       caught; header_well_on_rail builds with `make netlists header-extract` and fails mode_short (4 failed
+       checks); header_gate_off_driver is caught by LVS.
+   * - B2
+     - The sleep and drop goals leave the header's metal almost nothing: drop times off-current stops falling
+       near L = 0.3 um.
+     - L = 0.3 um and 7.86 mm of main segments; the device held to 20 mV at ss_hot, the metal to 0.15 ohm;
+       every driver stage re-sized.
+     - make header-l (one segment's L sweep), drop_header and sleep_header
+     - Closed: the L table is in the design notes, section 9; header_drop_block 16.80 mV at ss_hot and
+       sleep_header 7.14 uA at ff_hot (the CI run, extracted header); the metal, estimated by hand from the
+       layout, 38 to 67 mohm at 105 C. The straps at a 2 A fault current exceed the kit's DC current figures by
+       up to 21%; recorded in the design notes, and the layout kept.
+   * - B3
+     - The sleep figure left out the logic, whose free-running side toggles at 25 MHz while asleep.
+     - Sleep current measured with the logic on the kit's cells; that side's clock stopped while asleep.
+     - The sleep bench; seqtb cases of a wake from a stopped clock
+     - Open in part: the sleep bench measures the logic on the kit's cells, 2.24 uA at tt and 4.31 uA at ff_hot
+       (the CI run). The clock is not stopped while asleep yet.
+   * - B4
+     - Listing `hood` in hood.toml would make every bench simulate the whole extraction and hide the drawn
+       blocks' layouts.
+     - hood.toml lists only the drawn leaves; the macro's layout stands in a configuration of its own.
+     - signoff's notes on each run; the README's list
+     - Closed for the blocks drawn so far: hood.toml lists hood_esd and hood_header, and the README states it;
+       hood_pg joins the list when it is drawn.
+   * - B5
+     - The drawn macro can't pass LVS against `hood`, which keeps VDDG_ESD as a port joined only in the
+       benches, and the flow's final netlist differs from the synthesised one.
+     - An LVS top level of its own, hood_macro, with the clamp core on VDDG by name and the flow's netlist.
+     - signoff run of hood_macro.toml
+     - Open: the macro is not drawn yet (signoff/pending).

@@ -159,9 +159,11 @@ netlist as it is.
 
 **The core's own row can't run over the corners.** The core alone has no supply, so benches/cdm_core.sp holds no
 {vdd}, and signoff runs the locked row cdm_core over corners of different supplies only when the row's reason says
-that the circuit has none. Only the lock's owner can add that reason. `make cdm-core`, in CI, runs the bench at each
-corner on its own: 1.402 V (tt), 1.651 V (ss_hot), 1.528 V (ss_cold) and 1.354 V (ff_hot), and the row stands in
-signoff/pending.
+that the circuit has none. Only the lock's owner can add that reason. Until it did, a make target ran the bench at
+each corner on its own (1.402 V at tt, 1.651 V at ss_hot, 1.528 V at ss_cold and 1.354 V at ff_hot) and the row stood
+in signoff/pending. The lock now gives the reason, the copy in signoff/ carries it, and `signoff run
+signoff/hood_esd.toml` judges cdm_core itself: 1.4016, 1.6514, 1.5281 and 1.3538 V (CI on a clean clone at commit
+94161e1); the make target is gone.
 
 **Rail and ground metal.** The extraction holds capacitance only, so the core's own metal resistance is estimated
 by hand from the drawn layout, with the typical sheet and via values of the kit's Magic rules (Metal1 110, Metal2
@@ -333,6 +335,15 @@ figures limit electromigration, which goes with the average current; one 400 ns 
 about 0.5 K and the columns by about 1 K. The straps are kept as drawn: 13 straps can be at most 6.46 um wide at
 TopMetal1's spacing (7.7% more), and only plates over each band of their own would take the lengthwise current off
 the straps, with each TopVia2 cut then near its 10 mA. How the plates are reached is set when the macro is drawn.
+
+**A short in ON, on the drawn header.** mode_short_on at tt now prints a header peak of 5.07 A against 2.0 A before
+(CI on a clean clone at commit 94161e1). Its wave, written from the same deck rerun outside CI with the gate of S1
+saved, shows what it is: as the bench's ideal switch closes, the rail falls 0.7 V in about 2 ps, and for those 2 ps
+the header's own capacitance and its gates, pulled to -0.32 V by their drain overlap, carry the 5 A. The header then
+carries 1.06 A at most, falling to 0.62 A over 60 ns as the weak 2/2 um pull-downs bring the gates back to 0 V, until
+the fault turns it off 379 ns after the short (234 nC, against 298 nC before). The 2 A taken for the straps above
+bounds it. The main segments' gate-source voltage reaches 1.56 V in this fault alone: the gates stay under -0.2 V for
+about 12 ns and under -0.1 V for about 25 ns.
 
 **Both header faults simulated the clean header once it was drawn.** header_well_on_rail and trickle_ballast_half
 patched the schematics and built with `make netlists`, which left the drawn header's extraction, the netlist that the
