@@ -46,8 +46,9 @@ clamp core and the extracted header and the power-good block's schematic.
      - The datasheet's detector time constant and lag window, from the wake runs at each corner
      - Closed (doc/datasheet.rst, section 8): the model bench fits the detector's time constant on the extracted
        core at each corner, from 159 ns (ff_hot) to 369 ns (ss_cold) at the corner's supply, and the wake runs give
-       the lag and the margin to the inverter PMOS's threshold at each corner, 0.2 V at ff_hot, the binding one
-       (signoff run of hood.toml).
+       the lag and the margin to the inverter PMOS's threshold at each corner, 198 mV at ff_hot, the binding one, 2 mV
+       short of the 0.2 V that the design's budget asks (not a row; the clamp draws at most 0.0405 mA there; the
+       CI run).
    * - R3
      - An EN synchroniser behind the idle clock gate never sees EN rise, and a clock stopped after S3 leaves the
        header on when EN falls.

@@ -21,45 +21,14 @@
 # measure or fit exits non-zero.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. command.tcl]
 source [file join $here fit.tcl]
+namespace import bench::*
+set bench::name model
 
-set root [pwd]
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set stdcell_spice $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-set stdcell_v $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-set background {}
-
-proc fail {message} {
-    global background dir
-    foreach name $background {
-        catch {
-            set fd [open $dir/$name.pid]
-            exec kill [string trim [read $fd]]
-        }
-    }
-    puts stderr "model bench: $message"
-    exit 1
-}
-
-proc setting {name} {
-    global env
-    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} { fail "SIGNOFF_$name is not set" }
-    return $env(SIGNOFF_$name)
-}
-
-proc write_file {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-}
-
-proc read_file {path} {
-    if {![file exists $path]} { fail "no file $path" }
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
+set root $bench::root
+set stdcell_spice $bench::stdcells/spice/sg13g2_stdcell.spice
+set stdcell_v $bench::stdcells/verilog
 
 set dir     [setting DIR]
 set header  [setting HEADER]
@@ -67,6 +36,7 @@ set netlist [setting NETLIST]
 set vdd     [setting VDD]
 set temp    [setting TEMP]
 set corner  [setting CORNER]
+set bench::dir $dir
 if {![string is double -strict $vdd] || $vdd <= 0} { fail "SIGNOFF_VDD is '$vdd'" }
 if {![string is double -strict $temp]} { fail "SIGNOFF_TEMP is '$temp'" }
 set ut [expr {8.617333e-5 * ($temp + 273.15)}]
@@ -77,25 +47,15 @@ foreach path [list $header $netlist $stdcell_spice $root/build/cosim/hood_seq.vv
 # ----------------------------------------------------------------------------------------------------------------------
 # The run folder: start-up file, cells and the levels above
 # ----------------------------------------------------------------------------------------------------------------------
-set osdi $pdk_root/ihp-sg13g2/libs.tech/ngspice/osdi
-write_file $dir/.spiceinit [join [list "set num_threads=1" "set ng_nomodcheck" \
-    "osdi $osdi/mosvar.osdi" "osdi $osdi/psp103.osdi" "osdi $osdi/psp103_nqs.osdi" "osdi $osdi/r3_cmc.osdi" \
-    "setcs sourcepath = ( \$sourcepath '$root' )"] \n]\n
+bench::spiceinit
 
 if {[catch {hoodfit::probe_core [read_file $netlist]} probe]} { fail $probe }
 write_file $dir/hood_esd_probe.spice "* hood_esd_probe: the clamp core of $netlist, its nodes brought out (benches/model/fit.tcl)\n$probe"
 write_file $dir/model_inc.spice [join [list "* The corner's models and the cells of the model bench" \
     ".include \"$header\"" ".include \"$netlist\"" ".include \"$stdcell_spice\"" ".include hood_esd_probe.spice"] \n]\n
 
-# The levels above the leaves, as spice/hood.spice holds them, but without the core's schematic (the netlist holds
-# the extracted core) and with the sequencer's compiled path resolved
-set levels "* The levels above the leaves, from spice/ (benches/model/run.tcl)\n"
-foreach file {spice/hood_header.spice spice/hood.spice spice/hood_seq_cosim.spice} {
-    set text [read_file $root/$file]
-    set text [regsub -all -line {^\.include\s+spice/hood_(esd|header)\.spice\s*$} $text "* (included apart)"]
-    append levels [string map [list {$ROOT} $root] $text]
-}
-if {[regexp -line {^\.include} $levels]} { fail "spice/hood.spice includes more than the model bench knows of" }
+# The levels above the leaves, as spice/ holds them (the netlist holds the extracted core and header)
+set levels [bench::levels {spice/hood.spice spice/hood_seq_cosim.spice}]
 write_file $dir/model_hood.spice $levels
 
 # ----------------------------------------------------------------------------------------------------------------------
@@ -103,26 +63,13 @@ write_file $dir/model_hood.spice $levels
 # ----------------------------------------------------------------------------------------------------------------------
 
 proc spice_start {deck} {
-    global dir here background
-    file copy -force $here/$deck $dir/$deck
-    set name [file rootname $deck]
-    file delete -force $dir/$name.rc $dir/$name.log $dir/$name.pid
-    exec sh -c "cd '$dir' && { SPICE_USERINIT_DIR='$dir' ngspice -b $deck > $name.log 2>&1 & echo \$! > $name.pid; wait \$!; echo \$? > $name.rc; }" &
-    lappend background $name
-    return $name
+    global here
+    return [bench::start $here/$deck]
 }
 
 proc spice_wait {name {minutes 25}} {
     global dir
-    set limit [expr {[clock seconds] + 60 * $minutes}]
-    while {![file exists $dir/$name.rc]} {
-        if {[clock seconds] > $limit} { fail "$name.sp ran over $minutes minutes" }
-        after 200
-    }
-    after 50
-    global background
-    set background [lsearch -all -inline -not -exact $background $name]
-    set code [string trim [read_file $dir/$name.rc]]
+    set code [bench::wait $name $minutes]
     set text [read_file $dir/$name.log]
     set faults [hoodfit::spice_faults $text]
     if {$code ne "0" || [llength $faults]} {

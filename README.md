@@ -113,8 +113,9 @@ The figures beside the rows, from the same run of signoff/hood.toml:
 
 At ff_hot and ss_hot the header's off-state leakage holds the idle rail above 10% of the supply when EN rises, so
 the ramp there is timed from EN. At sleep the header's 90 um last stages turn its segments off within a nanosecond,
-and the gates' overlap kicks the rail some 7 mV over the supply for about 0.1 ns: the clamp core's pin carries that
-edge as displacement current (iclamp_sleep_ua), while its gate rises by 2 mV at most. In both stress benches N_G
+and the gates' overlap kicks the rail 7 to 12 mV over the supply, where it then floats on the decap: the clamp core's
+pin carries that edge for about 0.1 ns as displacement current (iclamp_sleep_ua), while its gate rises by 2 mV at
+most. In both stress benches N_G
 follows the rail until the pulse ends, so hold_ns is set by the pulse, not by the detector, and the rail stays under
 1.7 V, where the clamp carries the pulse with its gate near its drain. The extraction adds no metal resistance; a
 hand estimate of the core's own rail and ground metal, about 77 mohm, adds some 0.15 V at 2 A (doc/design-notes.md,
@@ -125,7 +126,7 @@ section 6).
 whole macro's figure does not meet its goals of 0.5 uA at tt and 10 uA at ff_hot, which are not rows: the comparator
 and its bias (about 2.4 uA at tt) and the free-running side of the logic (about 2.2 uA at tt) are not put to sleep
 yet. The iq bench's other corners, outside CI (`signoff sim signoff/hood.toml iq --corner ff_hot,ss_hot,ss_cold`
-at commit 94161e1), give 7.44 uA at ss_hot, 6.76 uA at ss_cold and 35.2 uA at ff_hot, over the 20 uA that the
+at commit c5db07e), give 7.44 uA at ss_hot, 6.76 uA at ss_cold and 35.2 uA at ff_hot, over the 20 uA that the
 specification sets at tt alone; the clamp's own 19 uA of leakage is most of it.
 
 ### 2.1 Mode changes
@@ -139,7 +140,7 @@ failures.
 | mode_short | rail shorted by 0.1 ohm from before EN | TIMEOUT 10.10 us after EN; supply 1.57 mA (10 ns average) against the trickle's 1.68 mA; S1 to S3 never on |
 | mode_load_ramp | 20 mA load from mid-ramp | rail held at 87 mV, S1 never on, TIMEOUT at 10.10 us; clamp 0.010 mA |
 | mode_overload | 200 mA in ON | rail 1.061 V, 19 mV under the trip; FAULT 462 ns after the load (370 ns after pg_raw falls); header 212 mA for 459 ns |
-| mode_short_on | 0.1 ohm short in ON | FAULT 382 ns after the short (354 ns after pg_raw falls); header 5.07 A for about 2 ps as the bench's ideal switch closes, then at most 1.06 A, for 379 ns in all, 234 nC |
+| mode_short_on | 0.1 ohm short in ON | FAULT 382 ns after the short (354 ns after pg_raw falls); header 5.07 A for about 2 ps as the bench's ideal switch closes, then at most 1.06 A (the wave from a rerun outside CI, design notes section 9), for 379 ns in all, 234 nC |
 | mode_rewake | EN low in mid-ramp, high again 1 us later | rail 0.76 V at the second EN; PG 2.72 us after it; clamp 0.016 mA |
 | mode_powerup | VDD from 0 in 1 us and in 20 ns, RST_N and EN low | rail 6.5 and 6.5 mV; clamp 1.1 and 82 uA; header gates trail VDD by 175 and 269 mV |
 

@@ -266,12 +266,13 @@ edge of 72 ns at tt, so the rail's step at S1 stays at 75 to 91 mV over the four
 vstep_s1_mv, same runs as section 3). The stages that only turn a segment on stay small, since they are off and leak
 while the lane sleeps.
 
-**The fast turn-off lifts the rail at sleep.** When EN falls, the 90 um PMOS lifts the header's gates in a fraction of
-a nanosecond, and their overlap capacitance to the drains kicks the rail some 7 mV over the supply in about 0.1 ns.
-The clamp core's pin capacitance carries that edge: 0.56 mA for about 0.1 ns at ff_hot, against 98 uA with the old
-header, while the clamp's gate rises by 2.1 mV (wake iclamp_sleep_ua and vng_sleep_mv, with the wave read from the same
-ff_hot run). It is displacement current, not conduction, and wake_clamp measures only the wake-up, so it is printed as
-a figure and given in the datasheet; a slower turn-off would cut it, at the cost of the fault's response.
+**The fast turn-off lifts the rail at sleep.** When EN falls, the 90 um PMOS lifts the header's gates in a fraction of a
+nanosecond, and their overlap capacitance to the drains kicks the rail 7 to 12 mV over the supply in about 0.1 ns
+(ff_hot the most), where it then floats on the decap. The clamp core's pin capacitance carries that edge: 0.56 mA for
+about 0.1 ns at ff_hot, against 98 uA with the old header, while the clamp's gate rises by 2.1 mV (wake iclamp_sleep_ua
+and vng_sleep_mv, with the wave read from the same ff_hot run). It is displacement current, not conduction, and
+wake_clamp measures only the wake-up, so it is printed as a figure and given in the datasheet; a slower turn-off would
+cut it, at the cost of the fault's response.
 
 **The model bench could no longer run a segment alone.** Once the header is drawn, the netlist that the benches
 simulate holds it as one flat extracted cell, with no hood_seg or hood_seg_trickle inside. The model bench now runs
@@ -289,9 +290,8 @@ error was 15.2% (S0b 9.1%) and the model's wake-up ran 4.0% ahead of the transis
 94161e1; met, the limit is 10%). The fit now takes each trickle segment's table less the every-segment-off table at the
 same rail voltages (hoodfit::less_leak, with a known-answer case): the worst fit error at ff_hot is 0.12% and the
 wake-up error 1.55% (`signoff sim signoff/hood.toml model`, four corners), and the typical defaults of model/hood_rnm.sv
-were refitted. What is left at ff_hot is the idle rail, 269 mV in the model against 212 mV on transistors: it is the
-balance of two exponential leakages, the header's and the clamp's, and a 57 mV start makes the model's ramp about 80 ns
-shorter.
+were refitted. What is left at ff_hot, 37 ns, goes with the idle rail: the model starts its ramp from 269 mV against 212
+mV on transistors, the balance of two exponential leakages, the header's and the clamp's.
 
 **The header's metal, VDD pin to VDDG pin.** The extraction holds capacitance only, so the header's metal is
 estimated by hand from the drawn layout (147.7 x 105.2 um). Sheet and cut values are from the SG13G2 Process
@@ -354,4 +354,3 @@ removes; it is now aimed at s0a_current, S0a's current into a grounded rail on t
 every corner (signoff/hood_header.toml): 0.46 to 0.71 mA clean and 0.85 to 1.34 mA with the fault. In a copy with the
 well fault, mode_short at tt counts 4 failures (1.58 A from the supply into the shorted rail through the well
 diodes, and the gates of S1 to S3 sagging to 0.95 V), against 0 on the clean tree.
-
