@@ -143,7 +143,7 @@ signoff: all
 	echo; cat $(BUILD)/signoff/hood_esd.log; echo; cat $(BUILD)/signoff/hood_header.log; exit $$status
 
 # Crossings of the specification's ranges, outside CI
-CROSSING_BENCHES := wake cdm tlp drop leak trip
+CROSSING_BENCHES := wake cdm tlp drop leak trip pg_on
 CROSSINGS        := x_ss_cold_lo,x_ff_hot_lo,x_ff_wcs_hot,x_ff_wcs_cold,x_ss_bcs_hot,x_ss_bcs_cold
 
 # A missed row is recorded too: the document is written before the run's status is returned.

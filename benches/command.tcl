@@ -67,16 +67,17 @@ proc bench::spiceinit {args} {
     write_file $dir/.spiceinit [join $lines \n]\n
 }
 
-# The levels above the cells, from the files of spice/ given, with their includes of the drawn header and clamp core
-# left out (the netlist that signoff passes holds them) and the sequencer's compiled path resolved. Any other
-# include fails, since the bench would not know of it.
+# The levels above the cells, from the files of spice/ given, with the sequencer's compiled path resolved. Their
+# includes of the drawn header and clamp core are left out (the netlist that signoff passes holds them), and so is
+# that of the power-good level, which the list of files must then hold. Any other include fails, since the bench
+# would not know of it.
 proc bench::levels {files} {
     variable name
     variable root
     set levels "* The levels above the cells, from spice/ (the $name bench)\n"
     foreach file $files {
         set text [read_file $root/$file]
-        set text [regsub -all -line {^\.include\s+spice/hood_(esd|header)\.spice\s*$} $text "* (included apart)"]
+        set text [regsub -all -line {^\.include\s+spice/hood_(esd|header|pg)\.spice\s*$} $text "* (included apart)"]
         append levels [string map [list {$ROOT} $root] $text]
     }
     if {[regexp -line {^\.include} $levels]} { fail "spice/ includes more than the $name bench knows of" }

@@ -7,9 +7,10 @@ source /opt/signoff/sdc.tcl
 
 set period 40.0
 
-# The macro's CLK, driven like every input by a kit buffer, so its edges have a real slew. The clock gate
-# sg13g2_lgcp_1 passes it on as the gated clock: OpenSTA propagates it through the cell and times the GATE pin
-# against CLK by the cell's own setup and hold arcs. The pg_raw synchroniser takes the falling edge of the same clock.
+# The macro's CLK, driven like every input by a kit buffer, so its edges have a real slew. Two kit clock gates
+# (sg13g2_lgcp_1) pass it on: the wake gate, opened by EN and RST_N, clocks the synchronisers and the second gate,
+# which gives the state's flops their gated clock. OpenSTA propagates the clock through each cell and times its GATE
+# pin against its clock by the cell's own setup and hold arcs. The pg_raw synchroniser takes the falling edge.
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
@@ -26,11 +27,11 @@ set async_inputs [get_ports {rst_n en pg_raw}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n en pg_raw}]
 set_load 0.01 [all_outputs]
 
-# RST_N and EN clear the run and pg_raw synchronisers at once and release them through those same two-flop
-# synchronisers; PG_RAW comes from the comparator with no relation to CLK and enters only its synchroniser's first
-# flop. None of the three has a hold or removal requirement, so hold is false on them. Each keeps a bound, a quarter
-# of the period, from the pin to its first flop, so a release or a pg_raw edge reaches the synchronisers inside one
-# cycle and leaves their second stage the rest of it to resolve.
+# RST_N and EN open the wake gate and clear the run and pg_raw synchronisers at once, and release them through those
+# same two-flop synchronisers; PG_RAW comes from the comparator with no relation to CLK and enters only its
+# synchroniser's first flop. None of the three has a hold or removal requirement, so hold is false on them. Each keeps a
+# bound, a quarter of the period, from the pin to its first flop, so a release or a pg_raw edge reaches the
+# synchronisers inside one cycle and leaves their second stage the rest of it to resolve.
 set_input_delay 0.0 -clock clk $async_inputs
 # Bound from the asynchronous inputs to the synchronisers, and through the clear to every flop that it resets
 set_max_delay 10.0 -ignore_clock_latency -from $async_inputs

@@ -50,7 +50,8 @@ detailed_placement
 check_placement -verbose
 }]
 
-# The flow's configuration. The clock gate is the kit's, instantiated in the RTL; the flow keeps it from its own use.
+# The flow's configuration. The clock gates, the wake gate on CLK and the state's behind it, are the kit's,
+# instantiated in the RTL; the flow keeps the cell from its own use.
 write $work/config.mk [string map [list @ROOT@ $root @SDC@ $sdc @LIB@ $kit_lib @WORK@ $work \
         @SLOW@ [lindex [dict get $corners slow] 0] @FAST@ [lindex [dict get $corners fast] 0]] {
 export DESIGN_NAME            = hood_seq
@@ -141,6 +142,12 @@ set ::clock_tree_built 1
 read_sdc @SDC@
 read_spef @SPEF@
 check_setup -verbose
+# The wake gate's enable, EN and RST_N through one gate, must be timed against CLK by the cell's setup arc, within the
+# asynchronous inputs' bound, or the gate could open on a partial phase that no check sees.
+if {![llength [find_timing_paths -to [get_pins wake_gate/GATE] -path_delay max]]} {
+    error "no timed path to the wake gate's enable"
+}
+report_checks -to [get_pins wake_gate/GATE] -path_delay max -digits 3
 puts "hood: setup_slack_@CORNER@_ns = [format %.4f [worst_slack -max]]"
 puts "hood: hold_slack_@CORNER@_ns = [format %.4f [worst_slack -min]]"
 report_checks -path_delay max -group_path_count 5 -format end

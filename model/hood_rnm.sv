@@ -14,7 +14,8 @@
 //                                 (trigger inverter into the clamp's gate, which the rail and detector node couple to)
 //   i_core = i_clamp(v_g, V) + i_p + (V − v_rc)/R_DET                    (what the core's rail pin draws at DC)
 //   PG_RAW rises T_PG_RISE after K_DIV·V passes VREF + V_OS, and falls T_PG_FALL after it drops under it, if the rail
-//   has stayed on that side for the whole delay.
+//   has stayed on that side for the whole delay. PG_EN switches the comparator's bias: PG_RAW reads 0 while PG_EN is
+//   low and until T_CMP_ON after it rises (the comparator's restart), and falls at once with PG_EN.
 //
 // Transistors (inverter PMOS and NMOS, clamp NMOS) are EKV: i = I_S·[F(v_p/U_T) − F((v_p − v_ds)/U_T)]·(1 + λ·v_ds),
 // v_p = (v_gs − V_T0 + σ·v_ds/(1 + v_ds/V_SD))/n, F(x) = ln²(1 + e^(x/2)); the barrier lowering σ saturates past V_SD. The inverter's transfer curve, with its switching point
@@ -95,7 +96,9 @@ module hood_rnm #(
     parameter real K_DIV        = 0.6,        // TAP over VDDG
     parameter real V_OS         = 0.001523,   // V; at TAP: trip on a slow ramp times K_DIV, less VREF
     parameter real T_PG_RISE    = 105.0,      // ns; rail crossing the trip to PG_RAW rising, on the wake-up's slope
-    parameter real T_PG_FALL    = 54.9        // ns; rail stepped to 50 mV under the trip to PG_RAW falling
+    parameter real T_PG_FALL    = 54.9,       // ns; rail stepped to 50 mV under the trip to PG_RAW falling
+    parameter real T_CMP_ON     = 200.0       // ns; PG_EN rising to the comparator's output valid (restart time;
+                                              // the model bench fits it)
 ) (
     input  real        VDD,        // always-on supply, V
     input  real        VSS,        // V
@@ -104,6 +107,7 @@ module hood_rnm #(
     input  real        VREF,       // comparator reference, V
     input  logic       SEG_ON0, SEG_ON1, SEG_ON2, SEG_ON3, SEG_ON4,
     output logic       PG_RAW,
+    input  logic       PG_EN,      // comparator's bias on
     // The bench's load on the rail: real nets carry no current, so the load enters as numbers
     input  real        I_LOAD,     // A drawn from the rail (e.g. 20 mA)
     input  real        G_LOAD,     // S from the rail to VSS (e.g. 10 S for a 0.1 ohm short)
@@ -261,15 +265,16 @@ module hood_rnm #(
     // -----------------------------------------------------------------------------------------------------------------
     // Power-good: divider and comparator
     // -----------------------------------------------------------------------------------------------------------------
-    // An inertial delay: PG_RAW takes a level only once the divided rail has held it for the comparator's delay, so
-    // an excursion shorter than that leaves PG_RAW where it was (a rise scheduled ahead of a later, shorter fall must
-    // not land after it).
+    // An inertial delay: the comparator takes a level only once the divided rail has held it for the comparator's
+    // delay, so an excursion shorter than that leaves it where it was (a rise scheduled ahead of a later, shorter fall
+    // must not land after it).
     logic        above     = 1'b0;
+    logic        cmp       = 1'b0;     // the comparator's decision
     int unsigned crossings = 0;        // trip crossings so far; a pending level lands only if none came after it
 
     task automatic pg_settle(input int unsigned crossing, input logic level);
         #(level ? T_PG_RISE : T_PG_FALL);
-        if (crossing == crossings) PG_RAW = level;
+        if (crossing == crossings) cmp = level;
     endtask
 
     always @(above) begin
@@ -278,6 +283,28 @@ module hood_rnm #(
             pg_settle(crossings, above);
         join_none
     end
+
+    // Its bias: the output is held low while PG_EN is low, and is valid T_CMP_ON after PG_EN rises, if PG_EN has stayed
+    // high that long; PG_EN falling holds it low at once.
+    logic        cmp_on   = 1'b0;
+    int unsigned switches = 0;         // PG_EN changes so far; a pending restart lands only if none came after it
+
+    task automatic cmp_restart(input int unsigned switch_n);
+        #(T_CMP_ON);
+        if (switch_n == switches) cmp_on = 1'b1;
+    endtask
+
+    always @(PG_EN) begin
+        switches = switches + 1;
+        if (PG_EN === 1'b1)
+            fork
+                cmp_restart(switches);
+            join_none
+        else
+            cmp_on = 1'b0;
+    end
+
+    assign PG_RAW = cmp_on & cmp;
 
     // -----------------------------------------------------------------------------------------------------------------
     // Time steps
@@ -292,7 +319,6 @@ module hood_rnm #(
 
     initial begin
         int k;
-        PG_RAW = 1'b0;
         foreach (s[k]) s[k] = 0.0;
         // Operating point: the idle rail, with the detector at the rail and the gate where the inverter holds it
         #0;

@@ -3,8 +3,9 @@
 // ---------------------------------------------------------------------------------------------------------------------
 // The stimulus, decap and load are those of benches/wake_circuit.spice: 25 MHz clock, reset released at 0.2 us, EN
 // at 0.4 us, 20 mA from 6.0 to 7.0 us, EN low at 7.5 us. Each input edge is placed at the middle of the transistor bench's 5 ns
-// source edge. The sequencer is rtl/hood_seq.sv as it is, with the kit's clock gate. The figures are printed as
-// "name = number" with the definitions of benches/meas/wake.ctl, and the wake-up time as enable to pg_raw's first rise.
+// source edge. The sequencer is rtl/hood_seq.sv as it is, with its kit cells, and its pg_en switches the model's
+// comparator as it switches the comparator's bias in hood_core. The figures are printed as "name = number" with the
+// definitions of benches/meas/wake.ctl, and the wake-up time as enable to pg_raw's first rise.
 // Plusargs: +vdd=<V> (default 1.2), +wave=<file> to write the waveforms on a 1 ns grid.
 `timescale 1ns / 1ps
 
@@ -29,18 +30,19 @@ module hood_rnm_wake;
     real g_load = 0.0;
     real vddg, vddg_esd, i_clamp, i_vdd;
 
-    logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
+    logic clk = 1'b0;
+    logic rst_n, en;                      // low from 0.5 ns (below)
     logic [4:0] seg_on;
-    logic pg_raw, pg, timeout;
+    logic pg_raw, pg, timeout, pg_en;
 
     hood_rnm core (
         .VDD(vdd), .VSS(vss), .VDDG(vddg), .VDDG_ESD(vddg_esd), .VREF(vref),
         .SEG_ON0(seg_on[0]), .SEG_ON1(seg_on[1]), .SEG_ON2(seg_on[2]), .SEG_ON3(seg_on[3]), .SEG_ON4(seg_on[4]),
-        .PG_RAW(pg_raw), .I_LOAD(i_load), .G_LOAD(g_load), .I_CLAMP(i_clamp), .I_VDD(i_vdd)
+        .PG_RAW(pg_raw), .PG_EN(pg_en), .I_LOAD(i_load), .G_LOAD(g_load), .I_CLAMP(i_clamp), .I_VDD(i_vdd)
     );
 
     hood_seq sequencer (
-        .clk(clk), .rst_n(rst_n), .en(en), .pg_raw(pg_raw), .seg_on(seg_on), .pg(pg), .timeout(timeout)
+        .clk(clk), .rst_n(rst_n), .en(en), .pg_raw(pg_raw), .seg_on(seg_on), .pg(pg), .timeout(timeout), .pg_en(pg_en)
     );
 
     // Clock: first rising edge at 20 ns, 40 ns period
@@ -56,7 +58,10 @@ module hood_rnm_wake;
     initial begin
         if (!$value$plusargs("vdd=%f", vdd)) vdd = 1.2;
         vref = 0.9 * K_DIV * vdd;
-        #(T_RST + T_EDGE / 2.0)   rst_n = 1'b1;
+        // Reset driven after time zero: a low given in the declaration makes no edge, and with the clock stopped in
+        // reset nothing else would clear the sequencer's asynchronous flops in simulation.
+        #0.5                      {rst_n, en} = 2'b00;
+        #(T_RST + T_EDGE / 2.0 - 0.5) rst_n = 1'b1;
         #(T_EN - T_RST)           en    = 1'b1;
         #(T_SLEEP - T_EN)         en    = 1'b0;
     end

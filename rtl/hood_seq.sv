@@ -8,7 +8,8 @@ module hood_seq (
     input  logic       pg_raw,
     output logic [4:0] seg_on,
     output logic       pg,
-    output logic       timeout
+    output logic       timeout,
+    output logic       pg_en       // power-good comparator's bias, on in every state that reads pg_raw
 );
 
     // Counts, in clock cycles
@@ -31,16 +32,34 @@ module hood_seq (
     } state_t;
 
     // -----------------------------------------------------------------------------------------------------------------
-    // Free-running clock
+    // Wake gate
     // -----------------------------------------------------------------------------------------------------------------
 
     // EN and RST_N clear at once and release through two flops, so a stopped clock cannot hold the header on.
     logic clear_n;
-    logic run_meta, run;
+    logic wclk;
 
     assign clear_n = rst_n & en;
 
-    always_ff @(posedge clk or negedge clear_n)
+    // Asleep (EN or RST_N low) the synchronisers' clock wclk stops low, so the sleeping logic holds still. The kit's
+    // clock gate is the latch that EN sets: EN and RST_N reach its latch with no flop between, at once while CLK is
+    // low and at CLK's fall while CLK is high, so wclk carries whole high phases only, and its first rising edge is
+    // CLK's first after EN, the edge the first run flop took before the gate (a stopped clock still waits for it).
+    // EN low closes the gate at CLK's next low phase, after the clear has reset every flop behind it, so wclk never
+    // rises asleep. EN reaching the latch just as CLK rises may leave a runt on wclk: the first run flop is then
+    // leaving its reset at that edge, as it was before the gate, and every other flop holds still through it
+    // (run_meta low, pg_raw low with the comparator off, the state's gate shut), so the two run flops still resolve
+    // the first sample. Asleep only this cell's clock pin toggles, 0.3 uA at tt in its own clock buffers, as in any
+    // kit latch on CLK. An OR gate holding wclk high through a latch on wclk itself would draw a hundredth of that,
+    // but has two stable states with CLK and EN low, and an operating point there settles between them.
+    sg13g2_lgcp_1 wake_gate (.GATE(clear_n), .CLK(clk), .GCLK(wclk));
+
+    // -----------------------------------------------------------------------------------------------------------------
+    // Synchronisers, on the wake gate's clock
+    // -----------------------------------------------------------------------------------------------------------------
+    logic run_meta, run;
+
+    always_ff @(posedge wclk or negedge clear_n)
         if (!clear_n) {run, run_meta} <= 2'b00;
         else          {run, run_meta} <= {run_meta, 1'b1};
 
@@ -49,7 +68,7 @@ module hood_seq (
     // rising-edge synchroniser's output (no clock tree balances the two here).
     logic pg_meta, pg_sync;
 
-    always_ff @(negedge clk or negedge clear_n)
+    always_ff @(negedge wclk or negedge clear_n)
         if (!clear_n) {pg_sync, pg_meta} <= 2'b00;
         else          {pg_sync, pg_meta} <= {pg_meta, pg_raw};
 
@@ -58,7 +77,8 @@ module hood_seq (
     // -----------------------------------------------------------------------------------------------------------------
 
     // Idle in ON while pg_sync is high and the filter is clear; the first low sample opens the gate again, so the
-    // gated filter sees every low sample. In reset (OFF) and FAULT the gate is shut as well.
+    // gated filter sees every low sample. In reset (OFF) and FAULT the gate is shut as well. It is clocked by wclk, so
+    // asleep its latch holds still too.
     state_t     state;
     logic [2:0] filter;
     logic       idle, gate, gclk;
@@ -66,7 +86,7 @@ module hood_seq (
     assign idle = (state == ON && pg_sync && filter == 3'd0) || state == FAULT;
     assign gate = run && !idle;
 
-    sg13g2_lgcp_1 clock_gate (.GATE(gate), .CLK(clk), .GCLK(gclk));
+    sg13g2_lgcp_1 clock_gate (.GATE(gate), .CLK(wclk), .GCLK(gclk));
 
     // -----------------------------------------------------------------------------------------------------------------
     // Gated clock
@@ -131,6 +151,7 @@ module hood_seq (
             seg_on  <= 5'b00000;
             pg      <= 1'b0;
             timeout <= 1'b0;
+            pg_en   <= 1'b0;
         end else begin
             state   <= state_next;
             timer   <= timer_next;
@@ -142,6 +163,9 @@ module hood_seq (
                         state_next >= RAMP  && state_next <= ON};
             pg      <= state_next == ON;
             timeout <= state_next == FAULT;
+            // With S0a, the first state after EN: the comparator restarts while the trickle ramps the rail, which
+            // takes over 1 us to near the trip, and stays on through FAULT until EN falls.
+            pg_en   <= state_next != OFF;
         end
 
 endmodule

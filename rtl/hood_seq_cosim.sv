@@ -6,7 +6,7 @@
 // d_cosim maps each vector's bits most significant first: din is [PG_RAW EN RST_N CLK] on the SPICE side.
 module hood_seq_cosim (
     input  logic [3:0] din,
-    output logic [6:0] dout
+    output logic [7:0] dout
 );
 
     hood_seq sequencer (
@@ -16,7 +16,8 @@ module hood_seq_cosim (
         .pg_raw  (din[3]),
         .seg_on  (dout[4:0]),
         .pg      (dout[5]),
-        .timeout (dout[6])
+        .timeout (dout[6]),
+        .pg_en   (dout[7])
     );
 
 endmodule

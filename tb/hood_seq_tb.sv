@@ -1,9 +1,9 @@
 // ---------------------------------------------------------------------------------------------------------------------
 // hood_seq_tb.sv : self-checking bench of the sequencer around the analog core's real-number model
 // ---------------------------------------------------------------------------------------------------------------------
-// The sequencer (rtl/hood_seq.sv, with the kit's clock gate) drives the model's segment inputs; pg_raw comes from the
-// model, or is driven directly for exact sample patterns. A monitor judges every clock edge and every fall of EN or
-// RST_N against the sequence's rules, stated at the ports:
+// The sequencer (rtl/hood_seq.sv, with its kit cells) drives the model's segment inputs and PG_EN; pg_raw comes from
+// the model, or is driven directly for exact sample patterns. A monitor judges every clock edge and every fall of EN
+// or RST_N against the sequence's rules, stated at the ports:
 //   - pg_raw is sampled on falling edges through two flops, cleared while EN or RST_N is low; each sample is used at
 //     the next rising edge. Samples count only while S0a is on (the first gated edge leaves OFF and uses none).
 //   - S0a within 3 cycles of EN (and RST_N) high; S0b 25 cycles after S0a; S1 on the 4th consecutive high sample,
@@ -11,6 +11,10 @@
 //   - FAULT (TIMEOUT, every segment and PG off) exactly at 250 cycles from S0a without S1, or on the 8th consecutive
 //     low sample from S1 on, and at no other edge; TIMEOUT then held until EN or RST_N falls.
 //   - EN or RST_N low clears every output at once, with no clock edge; no output is unknown at any check.
+//   - PG_EN (the comparator's bias) is high exactly from S0a until EN or RST_N falls, FAULT included: at every clock
+//     edge it equals "some output on"; it rises only with S0a and falls only with EN or RST_N low, so never glitches.
+//   - Asleep the synchronisers' clock (the wake gate's output, wclk) stops: it rises only with a rising edge of CLK,
+//     and never while EN or RST_N is low.
 // Each case prints what it checks; a failed check prints its message once per case and counts one failure.
 // The bench ends with the number of cases run, the failed ones' messages and the failure count.
 // It is run twice (tb/seqtb.tcl): WITH_MODEL = 1 runs the cases on the model; WITH_MODEL = 0 runs the cases that
@@ -29,6 +33,7 @@ module hood_seq_tb #(
     localparam real K_DIV   = 0.6;             // divider ratio
     localparam real VDD_NOM = 1.2;
     localparam real T_MODEL = 4.0;             // the model's fixed step, ns: a tenth of a clock (see below)
+    localparam real T_CMP_ON = 200.0;          // the model's comparator restart, ns, from PG_EN rising
 
     // The sequence's counts, in clock cycles
     localparam int N_S0B      = 25;
@@ -89,6 +94,8 @@ module hood_seq_tb #(
     logic clk = 1'b0;
     bit   clk_run = 1'b1;
     int   clk_edges = 0;
+    int   clk_rises = 0;
+    realtime t_clk_rise = -1.0;
 
     initial begin
         #(T_PHASE);
@@ -97,6 +104,10 @@ module hood_seq_tb #(
             if (clk_run) begin
                 clk = ~clk;
                 clk_edges++;
+                if (clk) begin
+                    clk_rises++;
+                    t_clk_rise = $realtime;
+                end
             end
         end
     end
@@ -109,7 +120,7 @@ module hood_seq_tb #(
     bit         use_model = 1'b0;
     wire        pg_model, pg_raw;
     wire  [4:0] seg_on;
-    wire        pg, timeout;
+    wire        pg, timeout, pg_en;
     wire  [6:0] outs = {timeout, pg, seg_on};
 
     real vdd = VDD_NOM, vss = 0.0, vref = 0.9 * K_DIV * VDD_NOM, i_load = 0.0, g_load = 0.0;
@@ -124,14 +135,16 @@ module hood_seq_tb #(
         .pg_raw  (pg_raw),
         .seg_on  (seg_on),
         .pg      (pg),
-        .timeout (timeout)
+        .timeout (timeout),
+        .pg_en   (pg_en)
     );
 
     // The model at the typical corner with the bench decap, on a 4 ns step: its backward-Euler rail stays stable
     // across a segment's 0.5 ns time constant, pg_raw is placed to a tenth of a clock, and the cases run in seconds
-    // rather than the minutes of the model's 1 ns default.
+    // rather than the minutes of the model's 1 ns default. Its comparator restart is the bench's own, so that a case
+    // can time it.
     if (WITH_MODEL) begin : analog
-        hood_rnm #(.T_STEP(T_MODEL)) core (
+        hood_rnm #(.T_STEP(T_MODEL), .T_CMP_ON(T_CMP_ON)) core (
             .VDD      (vdd),
             .VSS      (vss),
             .VDDG     (vddg),
@@ -143,6 +156,7 @@ module hood_seq_tb #(
             .SEG_ON3  (seg_on[3]),
             .SEG_ON4  (seg_on[4]),
             .PG_RAW   (pg_model),
+            .PG_EN    (pg_en),
             .I_LOAD   (i_load),
             .G_LOAD   (g_load),
             .I_CLAMP  (i_clamp),
@@ -327,13 +341,64 @@ module hood_seq_tb #(
 
     always @(posedge clk) begin : edge_check
         logic [6:0] b, a;
-        logic used;
+        logic used, e;
         b    = outs;                   // the flops update after this, in the edge's non-blocking region
         used = smp2;
         #1;
         a    = outs;
-        if (monitor_on) judge_edge(b, a, used);
+        e    = pg_en;
+        if (monitor_on) begin
+            judge_edge(b, a, used);
+            judge_pg_en(a, e);
+        end
     end
+
+    // PG_EN with the outputs just after an edge: high in every state from S0a on, FAULT included, low in OFF
+    function automatic void judge_pg_en(input logic [6:0] a, input logic e);
+        if ($isunknown(e)) begin
+            unknown_checks++;
+            fail("PG_EN unknown (x or z) at a clock edge");
+        end else if (!$isunknown(a))
+            check(e == (a != O_OFF), {"PG_EN not high exactly in the states from S0a on (", state_of(a), ")"});
+    endfunction
+
+    // PG_EN's own edges: a rise only together with S0a's, a fall only with EN or RST_N low; any other change, a
+    // glitch included, fails. pg_en_rises counts its rises.
+    int      pg_en_rises = 0;
+    realtime t_s0a_rise = -1.0;
+
+    always @(posedge seg_on[0]) t_s0a_rise = $realtime;
+
+    // Judged 0.5 ns on, once S0a's flop has taken its value at the same edge; the watch goes on meanwhile.
+    task automatic judge_pg_en_rise(input realtime t);
+        #0.5;
+        if (monitor_on)
+            check(seg_on[0] === 1'b1 && t_s0a_rise == t && clear_n === 1'b1, "PG_EN rose apart from S0a");
+    endtask
+
+    always @(pg_en)
+        if (pg_en === 1'b1) begin
+            pg_en_rises++;
+            fork
+                judge_pg_en_rise($realtime);
+            join_none
+        end else if (monitor_on)
+            check(pg_en === 1'b0 && clear_n !== 1'b1, "PG_EN fell, or went unknown, with EN and RST_N high");
+
+    // The synchronisers' clock, the wake gate's output: it rises only with CLK, and never asleep. A rising edge of any
+    // output (PG_EN included) is counted, for the cases in which nothing may start.
+    int  wclk_edges = 0, out_rises = 0;
+    wire any_on = |{pg_en, outs};
+
+    always @(dut.wclk) wclk_edges++;
+
+    always @(posedge dut.wclk)
+        if (monitor_on) begin
+            check(clk === 1'b1 && $realtime == t_clk_rise, "the synchronisers' clock rose apart from CLK");
+            check(clear_n === 1'b1, "the synchronisers' clock rose while EN or RST_N was low");
+        end
+
+    always @(posedge any_on) out_rises++;
 
     // EN or RST_N falling clears every output at once, with no clock edge.
     always @(negedge clear_n) begin : clear_check
@@ -347,6 +412,11 @@ module hood_seq_tb #(
                 fail("an output unknown (x or z) after EN or RST_N fell");
             end else
                 check(outs == O_OFF, "outputs not cleared at once when EN or RST_N fell");
+            if ($isunknown(pg_en)) begin
+                unknown_checks++;
+                fail("PG_EN unknown (x or z) after EN or RST_N fell");
+            end else
+                check(pg_en == 1'b0, "PG_EN not cleared at once when EN or RST_N fell");
         end
     end
 
@@ -433,6 +503,19 @@ module hood_seq_tb #(
         end
     endtask
 
+    // Still: every output and PG_EN off, the run synchroniser clear, and the synchronisers' clock without an edge over
+    // n clock periods, counted from one period on (the wake gate closes at CLK's next low phase). Timed, not counted
+    // in edges, so that it holds with the clock stopped; it ends at the phase it began.
+    task automatic check_still(input int n, input string what);
+        int e;
+        #(T_CLK);
+        e = wclk_edges;
+        #(n * T_CLK);
+        check(outs === O_OFF && pg_en === 1'b0, {"an output or PG_EN on ", what});
+        check(dut.run === 1'b0 && dut.run_meta === 1'b0, {"the run synchroniser not clear ", what});
+        check(wclk_edges == e, {"the synchronisers' clock not stopped ", what});
+    endtask
+
     // Random numbers from a fixed seed (xorshift32)
     int unsigned seed = 32'h5eed_0001;
 
@@ -481,7 +564,9 @@ module hood_seq_tb #(
     task automatic case_en_after_idle;
         realtime t_en;
         real     phase [0:3];
-        begin_case("en_after_idle", "EN after 10 us idle at four phases of the clock: S0a within 3 cycles");
+        int      rises;
+        begin_case("en_after_idle", {"EN after 10 us idle (the synchronisers' clock stopped) at four phases of the ",
+                   "clock: S0a on the 3rd rising edge"});
         phase[0] = 2.0;
         phase[1] = 14.0;
         phase[2] = 23.0;
@@ -494,9 +579,12 @@ module hood_seq_tb #(
             #(phase[k]);
             en = 1'b1;
             t_en = $realtime;
+            rises = clk_rises;
             while (seg_on[0] !== 1'b1 && $realtime - t_en < 10 * T_CLK) #1;
             check($realtime - t_en <= 3 * T_CLK + 1.0, "S0a not within 3 cycles of EN after idle");
-            $display("      EN %0.0f ns after an edge: S0a %0.1f ns later", phase[k], $realtime - t_en);
+            check(clk_rises - rises == 3, "S0a not on the 3rd rising edge after EN");
+            $display("      EN %0.0f ns after an edge: S0a %0.1f ns later, on rising edge %0d", phase[k],
+                     $realtime - t_en, clk_rises - rises);
             step(2);
         end
         sleep(3);
@@ -844,6 +932,227 @@ module hood_seq_tb #(
         end_case();
     endtask
 
+    // The comparator's bias on the model: pg_raw reads low while PG_EN is low, even with the rail over the trip, and
+    // for the comparator's restart after PG_EN rises
+    task automatic case_rewake_model;
+        realtime t_en, t_pg_en, t_raw;
+        bit ok;
+        begin_case("rewake_model", {"on the model, EN low in ON with the rail still over the trip: pg_raw low at ",
+                   "once with PG_EN; EN high again: pg_raw low until the comparator's restart after PG_EN rises, ",
+                   "then S1 and PG"});
+        wake_model(300, t_en);
+        check(pg === 1'b1, "no PG before the re-wake");
+        step(5);
+        en = 1'b0;
+        #1;
+        check(pg_en === 1'b0 && pg_raw === 1'b0, "pg_raw not low at once when PG_EN fell");
+        step(10);
+        check(vddg > vref / K_DIV, "bench: the rail not over the trip asleep");
+        check(pg_raw === 1'b0, "pg_raw on asleep");
+        $display("      asleep: rail %0.4f V, trip %0.4f V", vddg, vref / K_DIV);
+        t_pg_en = -1.0;
+        t_raw = -1.0;
+        en = 1'b1;
+        for (int i = 0; i < 20 * 160 && t_raw < 0.0; i++) begin     // 20 cycles in quarter-ns steps
+            #0.25;
+            if (t_pg_en < 0.0 && pg_en === 1'b1) t_pg_en = $realtime;
+            if (t_raw < 0.0 && pg_raw === 1'b1) t_raw = $realtime;
+        end
+        check(t_pg_en >= 0.0 && t_raw >= 0.0, "PG_EN or pg_raw never rose");
+        if (t_pg_en >= 0.0 && t_raw >= 0.0)
+            check(t_raw - t_pg_en >= T_CMP_ON && t_raw - t_pg_en <= T_CMP_ON + 0.5,
+                  "pg_raw not held low for the comparator's restart after PG_EN rose");
+        $display("      PG_EN to pg_raw %0.2f ns (restart %0.1f ns)", t_raw - t_pg_en, T_CMP_ON);
+        step(1);
+        wait_outs(O_ON, N_S0B + N_HOLD + 3 * N_STEP + 4, "PG after the re-wake", ok);
+        sleep(3);
+        end_case();
+    endtask
+
+    // PG_EN in every state; the monitor judges it at every edge of every case, this case goes through each state
+    task automatic case_pg_en_states;
+        bit ok, by_reset;
+        int rises;
+        begin_case("pg_en_states", {"PG_EN in each state: low asleep and in OFF, high from S0a in every state to ON ",
+                   "and in FAULT (by loss and by the deadline), one rise a wake, cleared at once by EN or RST_N low"});
+        for (int st = S_OFF; st <= S_FAULT + 1; st++) begin
+            // One past FAULT: FAULT by the 250-cycle deadline
+            if (st <= S_FAULT) where = name_of(st);
+            else               where = "FAULT at the deadline";
+            by_reset = st % 2;
+            sleep(3);
+            check(pg_en === 1'b0, "PG_EN on asleep");
+            rises = pg_en_rises;
+            if (st <= S_FAULT)
+                wake_direct(st, ok);
+            else begin
+                wake_direct(S_WAIT, ok);
+                if (ok) wait_outs(O_FAULT, N_DEADLINE, "TIMEOUT at the deadline", ok);
+            end
+            if (!ok) continue;
+            step(2);
+            if (st == S_OFF) check(pg_en === 1'b0, "PG_EN on before S0a");
+            else             check(pg_en === 1'b1, "PG_EN off");
+            check(pg_en_rises - rises == (st != S_OFF), "PG_EN did not rise exactly once in the wake-up");
+            if (by_reset) rst_n = 1'b0; else en = 1'b0;
+            #1;
+            check(pg_en === 1'b0, {"PG_EN not cleared at once by ", by_reset ? "RST_N" : "EN", " low"});
+            step(3);
+            check(pg_en === 1'b0, "PG_EN on after the clear");
+        end
+        sleep(3);
+        end_case();
+    endtask
+
+    // EN low in each state and high again: the lane back to sleep, its clock stopped, and a clean wake after
+    task automatic case_en_toggle_states;
+        bit ok;
+        begin_case("en_toggle_states", {"EN low for 4 cycles in each state, clock running: every output and ",
+                   "PG_EN off at once, the run synchroniser clear and its clock stopped; EN high again: S0a within 3 ",
+                   "cycles, then PG"});
+        for (int st = S_OFF; st <= S_FAULT; st++) begin
+            where = name_of(st);
+            sleep(3);
+            wake_direct(st, ok);
+            if (!ok) continue;
+            step(2);
+            en = 1'b0;
+            #1;
+            check(outs === O_OFF && pg_en === 1'b0, "an output or PG_EN on after EN fell");
+            check_still(3, "with EN low");
+            en = 1'b1;
+            pg_drive = 1'b1;
+            wait_outs(O_RAMP, 3, "S0a within 3 cycles of EN", ok);
+            if (ok) wait_outs(O_ON, N_S0B + N_HOLD + 3 * N_STEP + 4, "PG after the new wake", ok);
+        end
+        sleep(3);
+        end_case();
+    endtask
+
+    // B3: a wake from a stopped clock, with EN first or the clock first
+    task automatic case_wake_stopped_clock;
+        bit ok, level, en_first;
+        int rises, edges;
+        realtime t0;
+        begin_case("wake_stopped_clock", {"asleep with the clock stopped low or high: EN raised with the clock ",
+                   "stopped moves nothing; the clock restarted, S0a on its 3rd rising edge with PG_EN, then PG; or ",
+                   "the clock restarted first and EN after: S0a on the 3rd rising edge after EN"});
+        for (int k = 0; k < 4; k++) begin
+            level = k % 2;
+            en_first = k < 2;
+            where = {"stopped ", level ? "high" : "low", ", "};
+            where = {where, en_first ? "EN first" : "the clock first"};
+            sleep(5);
+            if (level) @(posedge clk); else @(negedge clk);
+            #5;
+            clk_run = 1'b0;
+            edges = clk_edges;
+            check_still(25, "asleep with the clock stopped");
+            if (en_first) begin
+                en = 1'b1;
+                check_still(12, "with EN high and the clock stopped");
+                check(clk_edges == edges, "bench: a clock edge while stopped");
+                rises = clk_rises;
+                clk_run = 1'b1;
+            end else begin
+                clk_run = 1'b1;
+                step(4);
+                check(outs === O_OFF && pg_en === 1'b0, "an output on after the clock restarted with EN low");
+                #(6.0 + 10.0 * k);     // EN 11 and 31 ns after a rising edge
+                en = 1'b1;
+                rises = clk_rises;
+            end
+            t0 = $realtime;
+            while (seg_on[0] !== 1'b1 && $realtime - t0 < 10 * T_CLK) #1;
+            check(seg_on[0] === 1'b1 && clk_rises - rises == 3,
+                  {"S0a not on the 3rd rising edge after ", en_first ? "the clock restarted" : "EN"});
+            check(pg_en === 1'b1, "PG_EN not on with S0a");
+            $display("      %s: S0a on rising edge %0d", where, clk_rises - rises);
+            step(1);
+            pg_drive = 1'b1;
+            wait_outs(O_ON, N_S0B + N_HOLD + 3 * N_STEP + 4, "PG", ok);
+        end
+        sleep(3);
+        end_case();
+    endtask
+
+    // B3: EN pulses shorter than a clock while asleep. The running clock's pulses start from an edge's phase, so
+    // they reach each phase of the cycle; every pulse time is a thousandth of a ns off the clock's grid (no race).
+    task automatic case_en_glitch_asleep;
+        int  rises, pulses;
+        real phase, width, fall;
+        bit  ok;
+        begin_case("en_glitch_asleep", {"EN pulses of 1 to 39 ns asleep at random phases (fixed seed), with the ",
+                   "clock running and stopped low or high: no output or PG_EN ever rises, the run synchroniser ends ",
+                   "clear and its clock stopped; a lasting EN then wakes normally"});
+        pulses = 0;
+        for (int mode = 0; mode < 3; mode++) begin
+            case (mode)
+                0:       where = "clock running";
+                1:       where = "clock stopped low";
+                default: where = "clock stopped high";
+            endcase
+            sleep(3);
+            if (mode) begin
+                if (mode == 2) @(posedge clk); else @(negedge clk);
+                #5;
+                clk_run = 1'b0;
+            end
+            rises = out_rises;
+            for (int k = 0; k < (mode ? 20 : 120); k++) begin
+                if (!mode) step(1);
+                phase = rnd(4000) / 100.0 + 0.004;      // 5 to 45 ns after a rising edge when the clock runs
+                width = 1.0 + rnd(3800) / 100.0 + 0.002;
+                // EN's fall kept 0.7 ns clear ahead of a clock edge, which the clear check would count as inside it
+                fall = 5.0 + phase + width;
+                fall = fall - 20.0 * $floor(fall / 20.0);
+                if (!mode && fall > 19.3) width = width > 2.0 ? width - 1.0 : width + 1.0;
+                #(phase);
+                en = 1'b1;
+                #(width);
+                en = 1'b0;
+                check_still(2, "after a pulse");
+                pulses++;
+            end
+            if (mode) begin
+                clk_run = 1'b1;
+                check_still(5, "after the clock restarted");
+            end
+            check(out_rises == rises, "an output or PG_EN rose after EN pulses");
+        end
+        where = "";
+        $display("      %0d pulses", pulses);
+        step(1);
+        wake_direct(S_ON, ok);
+        sleep(3);
+        end_case();
+    endtask
+
+    // R3 with the clock stopped asleep: RST_N held low in each state
+    task automatic case_rst_low_states;
+        bit ok;
+        begin_case("rst_low_states", {"RST_N low for 11 cycles in each state with EN high, clock running: every ",
+                   "output and PG_EN off at once and held off, the run synchroniser clear and its clock stopped; ",
+                   "RST_N released: S0a within 3 cycles, then PG"});
+        for (int st = S_OFF; st <= S_FAULT; st++) begin
+            where = name_of(st);
+            sleep(3);
+            wake_direct(st, ok);
+            if (!ok) continue;
+            step(2);
+            rst_n = 1'b0;
+            #1;
+            check(outs === O_OFF && pg_en === 1'b0, "an output or PG_EN on after RST_N fell");
+            check_still(10, "with RST_N low");
+            rst_n = 1'b1;
+            pg_drive = 1'b1;
+            wait_outs(O_RAMP, 3, "S0a within 3 cycles of RST_N", ok);
+            if (ok) wait_outs(O_ON, N_S0B + N_HOLD + 3 * N_STEP + 4, "PG after the release", ok);
+        end
+        sleep(3);
+        end_case();
+    endtask
+
     // -----------------------------------------------------------------------------------------------------------------
     // Run
     // -----------------------------------------------------------------------------------------------------------------
@@ -864,6 +1173,7 @@ module hood_seq_tb #(
             case_loss_in_on("short_in_on", "rail short (10 S)", 10.0, 0.0);
             case_loss_in_on("overload_in_on", "500 mA overload", 0.0, 0.5);
             case_chatter_model();
+            case_rewake_model();
         end else begin
             case_en_after_idle();
             case_stopped_clock(1'b0);
@@ -876,6 +1186,11 @@ module hood_seq_tb #(
             case_en_low_every_state();
             case_chatter_runs();
             case_chatter_random();
+            case_pg_en_states();
+            case_en_toggle_states();
+            case_wake_stopped_clock();
+            case_en_glitch_asleep();
+            case_rst_low_states();
         end
 
         $display("");

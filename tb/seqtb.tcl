@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------------------------------------------------
 # Run from the project root: tclsh tb/seqtb.tcl [DIR]
 # It works in $SIGNOFF_DIR, else in DIR, else in build/seqtb. It compiles and runs, in Icarus:
-#   tb/hood_seq_tb.sv        rtl/hood_seq.sv with the kit's clock gate: once with model/hood_rnm.sv for the cases on
+#   tb/hood_seq_tb.sv        rtl/hood_seq.sv with its kit cells: once with model/hood_rnm.sv for the cases on
 #                            the model, once without it for the cases that drive pg_raw directly
 #   tb/hood_seq_reset_tb.sv  build/syn/hood_seq.v (make syn) on the kit's cell models
 # and prints the figures
@@ -21,7 +21,7 @@ namespace eval seqtb {
     variable ifnone "sorry: ifnone with an edge-sensitive path is not supported"
 }
 
-# The kit's cell models: the clock gate for the bench, every cell for the netlist
+# The kit's cell models: the wake and clock gates for the bench, every cell for the netlist
 proc seqtb::cell_models {} {
     global env
     set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]

@@ -14,7 +14,7 @@ vrail vddg 0 pwl(0 0 10u {0.85*vdd} 50u {0.95*vdd} 52u {vdd} 54u {vdd})
 xdiv  vddg tap 0 hood_div
 vref0 vref_src 0 {0.9*kdiv*vdd}
 rref  vref_src vref 10k
-xcmp  vdd 0 tap vref pg_raw hood_pgcmp
+xcmp  vdd 0 tap vref vdd pg_raw hood_pgcmp
 
 .control
 let half = vnom/2

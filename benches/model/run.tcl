@@ -13,6 +13,7 @@
 #                 and the clamp's transistors with their terminals forced, the inverter's transfer
 #   cmp.sp        divider ratio and current, comparator trip on a slow ramp, delay of a fall
 #   cmp_delay.sp  comparator delay on the slope that the model's rail has at the trip
+#   cmp_on.sp     comparator restart: PG_EN rising to PG_RAW settled, the rail over the trip
 #   wake.sp       the wake bench on transistors, sequencer in d_cosim
 #
 # The model (model/hood_rnm.sv) runs in model/hood_rnm_wake.sv with the sequencer's RTL, first with the comparator's
@@ -55,7 +56,7 @@ write_file $dir/model_inc.spice [join [list "* The corner's models and the cells
     ".include \"$header\"" ".include \"$netlist\"" ".include \"$stdcell_spice\"" ".include hood_esd_probe.spice"] \n]\n
 
 # The levels above the leaves, as spice/ holds them (the netlist holds the extracted core and header)
-set levels [bench::levels {spice/hood.spice spice/hood_seq_cosim.spice}]
+set levels [bench::levels {spice/hood_pg.spice spice/hood.spice spice/hood_seq_cosim.spice}]
 write_file $dir/model_hood.spice $levels
 
 # ----------------------------------------------------------------------------------------------------------------------
@@ -95,6 +96,7 @@ set trickle [spice trickle.sp]
 set seg     [spice seg.sp]
 set core    [spice core.sp]
 set cmp     [spice cmp.sp]
+set cmp_on  [spice cmp_on.sp]
 
 # ----------------------------------------------------------------------------------------------------------------------
 # Fits
@@ -163,6 +165,8 @@ fit {
     dict set p V_OS [expr {[dict get $p K_DIV] * $v_trip - [figure $cmp v_ref]}]
     dict set p T_PG_FALL [figure $cmp t_fall_ns]
     if {[dict get $p T_PG_FALL] <= 0} { error "the comparator's fall delay is [dict get $p T_PG_FALL] ns" }
+    dict set p T_CMP_ON [figure $cmp_on t_on_ns]
+    if {[dict get $p T_CMP_ON] <= 0} { error "the comparator's restart is [dict get $p T_CMP_ON] ns" }
 }
 
 # ----------------------------------------------------------------------------------------------------------------------

@@ -21,9 +21,9 @@ rdiv VDDG VSS 400k
 btap TAP VSS v=0.6*v(VDDG)
 .ends hood_div
 
-.subckt hood_pgcmp VDD VSS TAP VREF PG_RAW
+.subckt hood_pgcmp VDD VSS TAP VREF PG_EN PG_RAW
 rbias VDD VSS 600k
-bcmp raw VSS v=(v(TAP) > v(VREF) + 3m) ? 1.2 : 0
+bcmp raw VSS v=(v(TAP) > v(VREF) + 3m && v(PG_EN) > 0.6) ? 1.2 : 0
 rrc raw PG_RAW 1k
 crc PG_RAW VSS 100p
 .ends hood_pgcmp
@@ -35,6 +35,6 @@ Rsrc vr VDDG {rsrc}
 Xdiv VDDG TAP 0 hood_div
 Vref0 vref0 0 {0.9*k*vdd}
 Rref vref0 VREF 10k
-Xcmp vdd_cmp 0 TAP VREF PG_RAW hood_pgcmp
+Xcmp vdd_cmp 0 TAP VREF vdd PG_RAW hood_pgcmp
 .include benches/meas/trip.ctl
 .end

@@ -78,15 +78,16 @@ pin opin  -180 -340 TAP
 pin iopin -180 -300 VSS
 text -200 -500 "Equal units, one instance each: each draws its own mismatch.
 k = 3/5: 0.9 k VDD is 0.58 V at ss_cold, 0.71 V at ff_hot, mid input range.
-340 kohm in all (306 bcs, 374 wcs): 3.5 uA at 1.2 V." 0.25
+1.22 Mohm in all at tt (1.12 bcs, 1.34 to 1.37 wcs): 0.98 uA at 1.2 V.
+On the wake-up's slope TAP lags 30 to 37 ns, 59 to 90 ns with the comparator's input." 0.25
 
-set unit  "68 kohm unit: 140 + 260 x 132 / 0.506"
-set notes [list "$unit; sigma 0.22 %" "unit, as R1" "unit, as R1; TAP three units up" \
-                "unit, as R1" "unit, as R1; k error 0.37 x 0.22 %: 0.8 mV rail"]
+set unit  "248 kohm unit: 140 + 260 x (4 x 120 + 3 x 0.73) / 0.506"
+set notes [list "$unit; sigma 0.12 %" "unit, as R1" "unit, as R1; TAP three units up" \
+                "unit, as R1" "unit, as R1; k error 0.37 x 0.12 %: 0.4 mV rail"]
 set nets  {VDDG n1 TAP n3 n4 VSS}
 for {set i 0} {$i < 5} {incr i} {
     rppd R[expr {$i + 1}] 100 [expr {-360 + $i * 220}] [lindex $nets $i] [lindex $nets $i+1] \
-        0.5e-6 132e-6 0 VSS [lindex $notes $i]
+        0.5e-6 120e-6 3 VSS [lindex $notes $i]
 }
 cpara C1 100 760 TAP VSS 10f "TAP route to the comparator, about 100 um"
 finish $folder/hood_div.sch
@@ -95,33 +96,53 @@ finish $folder/hood_div.sch
 # hood_pgcmp
 # ----------------------------------------------------------------------------------------------------------------------
 start
-banner -400 -420 hood_pgcmp "power-good comparator, 5-T OTA and inverter"
+banner -400 -520 hood_pgcmp "power-good comparator, 5-T OTA, gain stage and buffer"
 pin iopin -380 -200 VDD
 pin iopin -380 -160 VSS
 pin ipin  -380 -120 TAP
 pin ipin  -380 -80  VREF
-pin opin  -380 -40  PG_RAW
-text -400 -320 "PG_RAW high when TAP > VREF. Untrimmed, no hysteresis.
-TAP drives the output-side input, so one inverter gives the polarity.
-Bias: rppd into a diode NMOS, mirrored to the tail; no loop, no start-up state." 0.25
+pin ipin  -380 -40  PG_EN
+pin opin  -380 0    PG_RAW
+text -400 -420 "PG_RAW high when TAP > VREF and PG_EN is high. Untrimmed, no hysteresis.
+TAP drives the output-side input; M7 against the sink M8 is a second gain stage, and two inverters drive PG_RAW.
+Bias: rppd into a diode NMOS, mirrored to the tail and the sink; no loop, no start-up state.
+PG_EN low: RB open at MS, nb held low (tail and sink off), no held high and nc low, so PG_RAW is driven low
+and the cell draws leakage only." 0.25
 
-# Devices: the first five in one column, the rest in a second
+# Devices in columns of seven
 set devices {
-    {rppd RB VDD nb 0.5e-6 200e-6 9 VSS
-     "bias: 140 + 260 x (10 x 200 + 9 x 0.73) / 0.506 = 1.03 Mohm; (1.2 - 0.33) / 1.03 M = 0.85 uA at tt"}
-    {nmos M6 nb nb VSS VSS 2u 4u "bias diode, W/L 0.5: 0.33 V at 0.85 uA; L = 4 u as M5"}
-    {nmos M5 nt nb VSS VSS 3u 4u "tail, 3/2 of M6: 1.5 uA at tt, 1.1 ss_cold, 2.0 ff_hot"}
+    {pmos MI1 enb PG_EN VDD VDD 0.3u 0.13u "PG_EN inverter"}
+    {nmos MI2 enb PG_EN VSS VSS 0.15u 0.13u "PG_EN inverter"}
+    {rppd RB1 VDD nr 0.5e-6 200e-6 19 VSS
+     "bias, upper part: 140 + 260 x (20 x 200 + 19 x 0.73) / 0.506 = 2.06 Mohm"}
+    {pmos MS nr enb nm VDD 1u 0.3u
+     "bias switch, three quarters down RB: 15 mV drop when on. Asleep, nr holds VDD on RB1's own capacitance,
+and on enable that charge lifts nb near its operating point: the bias restarts in tens of ns, not in RB x C"}
+    {rppd RB2 nm nb 0.5e-6 200e-6 6 VSS
+     "bias, lower part: 0.72 Mohm; RB = 2.78 Mohm, (1.2 - 0.33) / 2.78 M = 0.31 uA at tt"}
+    {nmos MO nb enb VSS VSS 0.3u 0.5u "asleep: nb low, so tail and sink are off"}
+    {nmos M6 nb nb VSS VSS 0.5u 4u "bias diode, W/L 1/8: 0.33 V at 0.31 uA; L = 4 u as M5 and M8"}
+    {nmos M5 nt nb VSS VSS 1.2u 4u
+     "tail, 2.4 x M6: 0.77 uA at tt, 0.60 ss_cold, 0.93 ff_hot; asleep, 9.6 nA of the cell's 21 at ff_hot"}
     {nmos M1 nd VREF nt VSS 10u 2u
      "pair, VREF side: 20 um2, 3.9 x 1.41 / 4.47 = 1.23 mV sigma; weak inversion, gm/Id 24 /V"}
     {nmos M2 no TAP nt VSS 10u 2u "pair, TAP side, as M1"}
     {pmos M3 nd nd VDD VDD 8u 2u "mirror diode: 16 um2, 2.2 x 1.41 / 4 = 0.78 mV x gm ratio 0.79 = 0.61 mV"}
     {pmos M4 no nd VDD VDD 8u 2u "mirror out, as M3; with M1, M2: 1.4 mV at the input, 2.3 mV on the rail (/ k)"}
-    {pmos M7 PG_RAW no VDD VDD 2u 0.5u "inverter: with M8 its threshold sits 6 to 42 mV under the mirror balance"}
-    {nmos M8 PG_RAW no VSS VSS 0.15u 8u "inverter, weak: threshold up to the balance; / gain 25 to 35: under 1.7 mV"}
+    {pmos MP no PG_EN VDD VDD 0.3u 0.5u "asleep: no high, so M7 is off"}
+    {pmos M7 nc no VDD VDD 1.5u 1u
+     "second stage, W/L 1.5, 0.37 of M4's: at the balance it passes what M8 sinks, 0.36 of M4's current"}
+    {nmos M8 nc nb VSS VSS 0.15u 4u "sink, 0.3 x M6: 0.14 uA at tt, drawn while PG_RAW is high"}
+    {nmos MD nc enb VSS VSS 0.3u 0.5u "asleep: nc low, so PG_RAW is driven low"}
+    {pmos MI3 ncb nc VDD VDD 0.3u 0.13u "buffer: nc swings rail to rail, so no static current"}
+    {nmos MI4 ncb nc VSS VSS 0.15u 0.13u "buffer"}
+    {pmos MI5 PG_RAW ncb VDD VDD 0.6u 0.13u "buffer: drives the route and the sequencer's input"}
+    {nmos MI6 PG_RAW ncb VSS VSS 0.3u 0.13u "buffer"}
 }
 set i 0
 foreach device $devices {
-    lassign [expr {$i < 5 ? [list 0 [expr {-200 + 220 * $i}]] : [list 1100 [expr {-200 + 220 * ($i - 5)}]]}] x y
+    set x [expr {1100 * ($i / 7)}]
+    set y [expr {-200 + 220 * ($i % 7)}]
     set kind [lindex $device 0]
     if {$kind eq "rppd"} {
         rppd [lindex $device 1] [expr {$x + 20}] $y {*}[lrange $device 2 end]
@@ -130,8 +151,8 @@ foreach device $devices {
     }
     incr i
 }
-cpara C1 1120 680 VREF   VSS 10f "VREF route from the pin, about 100 um"
-cpara C2 1120 900 PG_RAW VSS 20f "PG_RAW route to the sequencer, about 200 um"
+cpara C1 2220 1120 VREF   VSS 10f "VREF route from the pin, about 100 um"
+cpara C2 2220 1340 PG_RAW VSS 20f "PG_RAW route to the sequencer, about 200 um"
 finish $folder/hood_pgcmp.sch
 
 # ----------------------------------------------------------------------------------------------------------------------

@@ -30,6 +30,49 @@ its threshold sits 6 to 42 mV under the balance at every corner, under 1.7 mV at
 **A weaker inverter was too slow.** A 1/0.5 um PMOS with a 0.15/16 um NMOS halved the current after the trip, but the
 delay at 10 mV of overdrive rose to 177 ns at ss_hot against a 200 ns budget. It was reverted.
 
+**The comparator now sleeps with the lane, on a third of the current.** The divider is five equal rppd units of about
+248 kohm (1.22 Mohm), the tail 0.77 uA at tt from a 2.78 Mohm bias resistor, and the output a second gain stage, a
+1.5/1 um PMOS against a sink mirrored from the bias, followed by two inverters; the input pair and mirror keep their
+sizes and so their mismatch. Divider and comparator draw 2.20 uA at tt in ON (6.18 uA before), 1.72 to 2.79 uA over
+the corners. PG_EN low opens the bias resistor at MS, holds the bias node low (tail and sink off), the OTA's output
+high and the second stage's output low, so PG_RAW is driven low whatever TAP is: asleep the cell draws 0.45 nA at tt
+and 21 nA at ff_hot with the rail at 0.95 VDD, and PG_RAW stays within 14 uV of VSS (pg_on bench, `signoff sim` with
+it at the four corners). The trip over 40 samples: mean, sigma and worst 0.83, 2.30 and 5.70 mV at tt, -0.27, 2.31
+and -5.69 at ss_hot, 0.11, 2.29 and -5.33 at ss_cold, 1.62, 2.31 and 6.67 at ff_hot (`signoff sim
+signoff/hood.toml trip --corner tt,ss_hot,ss_cold,ff_hot --samples 40`), so six sigma about the mean stays inside
+27 mV at every corner. The delay on the wake-up's slope is 131 to 186 ns (cmp_delay.sp at the slopes of the model's
+wake-up), the restart from PG_EN 40 to 83 ns. All of these are on the schematic.
+
+**A bias switch at the foot of the bias resistor made PG_RAW glitch.** With an NMOS switch between the resistor and
+the bias node, the charge held on the resistor's own capacitance (about 0.2 pF at each end in the kit's model) lifted
+the node to 0.6 V on enable. The tail went into strong inversion, the mirror diode lagged and the OTA's output fell
+to 0.70 V, so PG_RAW rose to 0.42 V at ff_hot with the rail at 0.85 VDD, under the trip.
+
+**A bias switch at the top of the bias resistor was too slow.** With the resistor discharged while asleep, the bias
+node charged through it into its own capacitance, and the restart took 233 ns at ss_cold. The switch now sits three
+quarters of the way down: the upper part's lower end holds VDD while asleep, and sharing that charge with the lower
+part lifts the bias node close to its operating point at once. The restart takes 40 to 83 ns with no glitch, and
+158 ns at ss_cold after only 100 ns asleep.
+
+**The output inverter drew current in ON.** With PG_RAW high, the OTA's output sits at the tail node (0.45 V at tt,
+0.6 V at ff_hot), and the inverter's 0.15/8 um NMOS conducted 0.24 uA at tt and 0.68 uA at ff_hot. It is now a sink
+mirrored from the bias (0.14 uA at tt), which scales with the tail, so the PMOS against it switches at the mirror's
+balance at every corner; at W/L 1.5 the trip's systematic part on the slow ramp is -0.4 to +1.4 mV, against +0.6 to
++2.6 mV at W/L 1.
+
+**The sink alone made PG_RAW slow to fall.** It discharged PG_RAW's 20 fF route and the sequencer's input with 0.06 to
+0.2 uA, which took 250 to 390 ns at 50 mV under the trip. Two inverters now drive PG_RAW, and the fall takes 149 to
+170 ns.
+
+**Most of the delay is TAP's lag.** On the wake-up's slope the divider's own capacitance (46 fF of rppd a unit) lags
+TAP by 30 to 37 ns, and with the comparator's input by 59 to 90 ns, since the pair's gate-drain capacitance is
+multiplied by the OTA's gain near the balance. A 1.54 Mohm divider added 25 ns at every corner for 0.2 uA saved, so
+the divider is 1.22 Mohm.
+
+**Longer logic devices leaked more.** At L = 0.5 um the PG_EN inverter and the output inverters raised the sleep
+current at ff_hot from 46 to 51 nA, so they stay at 0.13 um; drawing the bias mirror narrow at L = 4 um cut the tail's
+leakage from 26 to 9.6 nA.
+
 ## 3. Header
 
 **The idle rail does not sit at 0 V at hot corners.** The 4 mm header at L = 0.13 um leaks 25 uA at ff_hot and
