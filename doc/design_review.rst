@@ -13,7 +13,7 @@ worked as a concrete failing case. A second reading of the plan and the specific
 below gives each case, its severity, the fix taken into the plan, the test or run that covers it, and where it stands.
 A case is closed when that test or run has been made with its figures in range. Figures name their run and say
 whether they come from the schematic or from an extracted layout. Unless a row says otherwise, "the CI run" is CI on
-a clean clone at commit a95da79 (`bash .ci/run`, empty HOME), where every bench of hood.toml simulates the extracted
+a clean clone at commit 13ca559 (`bash .ci/run`, empty HOME), where every bench of hood.toml simulates the extracted
 clamp core and the extracted header and the power-good block's schematic.
 
 .. list-table::
@@ -34,7 +34,7 @@ clamp core and the extracted header and the power-good block's schematic.
      - Two-step trickle: S0a alone, at most 0.8 mA at every corner, until the rail passes about 0.5 V, then S0b.
        Lag margin budgeted at every corner, ff_hot binding. Trigger NMOS long enough to hold N_G at a low rail.
      - wake at every corner: iclamp_peak_ma, lag_max_mv, vng_peak_mv; the crossings
-     - Closed at the four corners (signoff run of hood.toml in the CI run): iclamp_peak_ma at most 0.0405
+     - Closed at the four corners (signoff run of hood.toml in the CI run): iclamp_peak_ma at most 0.0398
        (ff_hot), lag_max_mv at most 172 (ss_cold), vng_peak_mv at most 109 (ss_cold). Closed at the six crossings
        (make crossings on the drawn header, doc/crossings.rst): iclamp_peak_ma at most 0.044 (ff, 1.32 V, 105 C,
        wcs), lag_max_mv at most 222 (ff, 1.32 V, 0 C, wcs), where N_G peaks at 77 mV.
@@ -46,9 +46,9 @@ clamp core and the extracted header and the power-good block's schematic.
      - The datasheet's detector time constant and lag window, from the wake runs at each corner
      - Closed (doc/datasheet.rst, section 8): the model bench fits the detector's time constant on the extracted
        core at each corner, from 159 ns (ff_hot) to 369 ns (ss_cold) at the corner's supply, and the wake runs give
-       the lag and the margin to the inverter PMOS's threshold at each corner, 198 mV at ff_hot, the binding one, 2 mV
-       short of the 0.2 V that the design's budget asks (not a row; the clamp draws at most 0.0405 mA there; the
-       CI run).
+       the lag and the margin to the inverter PMOS's threshold at each corner, 202 mV at ff_hot, the binding one,
+       inside the 0.2 V that the design's budget asks (the CI run; at commit a95da79, with the idle rail lower, it
+       was 198 mV).
    * - R3
      - An EN synchroniser behind the idle clock gate never sees EN rise, and a clock stopped after S3 leaves the
        header on when EN falls.
@@ -67,8 +67,9 @@ clamp core and the extracted header and the power-good block's schematic.
      - Only the synchronisers and the pg_raw filter are clocked in ON, the rest behind the kit's clock gate. The
        iq bench runs the synthesised sequencer on the kit's cell netlists.
      - iq at tt: iq_ua and iq_logic_ua
-     - Closed at tt (signoff run of hood.toml in the CI run): iq_ua 8.85, of which the logic on the kit's cells
-       2.25 (iq_logic_ua) and the analog core 6.60, each from a run of its own. A scratch run of the synthesised
+     - Closed at tt (signoff run of hood.toml in the CI run): iq_ua 5.95, of which the logic on the kit's cells
+       3.33 (iq_logic_ua) and the analog core 2.62, each from a run of its own (8.85 with the earlier divider and
+       comparator). A scratch run of the synthesised
        sequencer alone with the clock stopped in ON, outside CI and not committed as a bench, read 0.024 uA for
        the logic against 2.25 uA clocked.
    * - R5
@@ -80,11 +81,11 @@ clamp core and the extracted header and the power-good block's schematic.
      - The mode benches at tt: a short from before EN, 20 mA in the ramp, 200 mA and a short in ON; the same
        cases in seqtb
      - Closed on transistors at tt (rows mode_short, mode_load_ramp, mode_overload, mode_short_on in the CI run,
-       all with 0 failures): into a 0.1 ohm short TIMEOUT comes 10.1 us after EN with 1.57 mA from the supply
+       all with 0 failures): into a 0.1 ohm short TIMEOUT comes 10.1 us after EN with 1.56 mA from the supply
        (averaged over 10 ns, against the trickle's 1.68 mA) and the main segments never on; a 20 mA load in the
        ramp holds the rail at 87 mV and times out with S1 off; 200 mA in ON takes the rail 19 mV under the trip
-       and faults 462 ns after the load; a 0.1 ohm short in ON faults in 382 ns, the header carrying at most
-       1.06 A after a 2 ps spike of 5.07 A as the bench's ideal switch closes. Closed in logic too (row
+       and faults 622 ns after the load; a 0.1 ohm short in ON faults in 422 ns, the header carrying about 1 A
+       after a spike of a few amperes as the bench's ideal switch closes. Closed in logic too (row
        seq_bench, 0 failures): seqtb's cases short_from_en (TIMEOUT exactly 250 cycles after S0a, S1 to S3 never
        on), load_ramp, short_in_on and overload_in_on (FAULT on exactly the 8th low sample, TIMEOUT held until EN
        falls), on the model.
@@ -94,8 +95,8 @@ clamp core and the extracted header and the power-good block's schematic.
      - Medium
      - The model's wake-up time is EN to pg_raw's first rise, and S1 waits for pg_raw.
      - model at each corner, clean and with a halved ballast
-     - Closed (row model_wake in the CI run): the model's EN-to-pg_raw time is within 1.6% of the transistors'
-       at every corner (1.55% at ff_hot, where the idle rail differs). With S0a's ballast drawn at half its length
+     - Closed (row model_wake in the CI run): the model's EN-to-pg_raw time is within 2.0% of the transistors'
+       at every corner (1.98% at ff_hot, where the idle rail differs). With S0a's ballast drawn at half its length
        the time fell alike in both on the header at L = 0.13 um, 2.624 to 2.020 us in the model and 2.627 to
        2.021 us on transistors at tt (the model bench on the patched copy by signoff sim). On the drawn header that
        fault is caught by s0a_current (B1).
@@ -116,7 +117,7 @@ clamp core and the extracted header and the power-good block's schematic.
        0.9 VDD or more.
      - wake at ff_hot and ss_hot: vstep_s1_mv
      - Closed (signoff run of hood.toml in the CI run, header at L = 0.3 um with its 2/2 um weak pull-down):
-       vstep_s1_mv 90.5 (ff_hot) and 75.4 (ss_hot).
+       vstep_s1_mv 86.1 (ff_hot) and 69.0 (ss_hot).
    * - S1
      - The only configuration is of kind models, so nothing holds the drawn clamp core to DRC and LVS. A core
        drawn with a spacing error or with unconnected finger gates still clamps under the limits, because the
@@ -191,15 +192,16 @@ negative pulses and asleep. No row was missed; three points followed.
        only from EN to the load.
      - Print the sleep's clamp peak and N_G peak; give them in the datasheet.
      - Closed: the wake bench prints iclamp_sleep_ua and vng_sleep_mv. On the drawn header the fast turn-off
-       makes the spike larger and shorter, 173 to 562 uA for about 0.1 ns (ff_hot the largest), with N_G at most
+       makes the spike larger and shorter, 173 to 561 uA for about 0.1 ns (ff_hot the largest), with N_G at most
        2.1 mV (the CI run; design notes, section 9).
    * - L6
      - Most of the sleep current is the comparator and, hot, the header: 2.9 uA at tt and 30 uA at ff_hot with
        the logic apart, 26.3 uA of it the header.
      - Main segments at a longer L; the comparator off while asleep.
-     - Open in part. The header at L = 0.3 um leaks 0.049 uA at tt and 7.14 uA at ff_hot into the held rail (row
-       sleep_header, at most 8 uA; the CI run). The comparator is not put to sleep yet: the whole macro asleep
-       draws 4.67 uA at tt and 14.98 uA at ff_hot, against goals of 0.5 and 10 uA.
+     - Closed. The header at L = 0.3 um leaks 0.049 uA at tt and 7.14 uA at ff_hot into the held rail (row
+       sleep_header, at most 8 uA); the comparator's bias is switched off by pg_en while asleep, 0.0005 uA at tt
+       and 0.021 uA at ff_hot; the whole macro asleep draws 0.385 uA at tt and 9.72 uA at ff_hot (rows sleep_tt
+       and sleep, at most 0.5 and 10 uA; the CI run).
 
 4. Findings of the review beyond the specification
 --------------------------------------------------
@@ -241,8 +243,11 @@ run that closes it, and where it stands.
      - The sleep figure left out the logic, whose free-running side toggles at 25 MHz while asleep.
      - Sleep current measured with the logic on the kit's cells; that side's clock stopped while asleep.
      - The sleep bench; seqtb cases of a wake from a stopped clock
-     - Open in part: the sleep bench measures the logic on the kit's cells, 2.24 uA at tt and 4.31 uA at ff_hot
-       (the CI run). The clock is not stopped while asleep yet.
+     - Closed: the sleep bench measures the logic on the kit's cells, and the wake gate (a kit clock gate on
+       CLK that EN and RST_N open) stops its free-running side while asleep: 0.33 uA at tt and 2.14 uA at ff_hot
+       against 2.24 and 4.31 before (the CI run). seqtb's cases wake_stopped_clock (four orders of EN and the
+       clock), en_glitch_asleep (160 EN pulses of 1 to 39 ns), rst_low_states and en_toggle_states pass, and the
+       flow times the gate's enable (seq_route and the four slacks).
    * - B4
      - Listing `hood` in hood.toml would make every bench simulate the whole extraction and hide the drawn
        blocks' layouts.
@@ -256,3 +261,36 @@ run that closes it, and where it stands.
      - An LVS top level of its own, hood_macro, with the clamp core on VDDG by name and the flow's netlist.
      - signoff run of hood_macro.toml
      - Open: the macro is not drawn yet (signoff/pending).
+
+5. Minor points of the review beyond the specification
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Point
+     - Action
+     - State
+   * - M1
+     - The sequencer reads pg_raw in the STEP states too (the loss filter), so pg_en must be high from RAMP
+       through ON, not only in RAMP, WAIT and ON.
+     - pg_en is high in every state from S0a until EN falls, FAULT included.
+     - Closed: seqtb's case pg_en_states checks pg_en in every state, and its monitor checks at every clock edge
+       that pg_en is high exactly when some output is on (row seq_bench, 0 failures in the CI run).
+   * - M2
+     - A smaller tail and a larger divider make the comparator some 1.7 times slower, so its delay needs a budget
+       of 300 ns and EN to PG grows by about 0.1 us.
+     - The delay on the wake-up's slope printed at every corner, at most 300 ns.
+     - Closed: the model bench's par_t_pg_rise is 131 to 185 ns over the corners (129 ns at ss_hot before), and EN
+       to PG is 3.18 to 3.70 us, against 3.66 us at worst before (the CI run; wake_pg, at most 5 us).
+   * - M3
+     - Checked and found sound by the review: the comparator's restart on wake (112 ns at ss_cold from a stale
+       output), a 20 ns VDD power-up with the longer header, and Iq near 5.7 uA with the proposed divider and
+       tail.
+     - Measure each on the built design.
+     - Closed: the restart from PG_EN is 40 to 83 ns (pg_on, and pg_restart_false 0 at every corner); mode_powerup
+       passes at 1 us and 20 ns (rail 6.6 and 6.5 mV); Iq is 5.95 uA at tt, the logic's wake gate adding 1.1 uA
+       to the estimate (the CI run).
+

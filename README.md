@@ -15,8 +15,8 @@ main figure is the peak decap voltage, at most 2.8 V, under a 2 A charged-device
  CLK ─►│ hood_seq (SystemVerilog) ──► PG, TIMEOUT     VDDG ── rail metal ── VDDG_ESD ──┬────────┐
  RST_N►│   ▲ pg_raw                                    │                       rhigh   │        │
  EN ──►│   │                                           │                  N_RC ├─► inverter ─► N_G ─► 3 mm NMOS clamp
-       │ hood_pgcmp: 5-T OTA + inverter ◄── TAP ◄── hood_div (5 x 68 kohm rppd, k = 3/5)
- VREF ─┴──────────┘                                                       cap_cmim
+       │ hood_pgcmp: 5-T OTA, gain stage ◄── TAP ◄── hood_div (5 x 248 kohm rppd, k = 3/5)
+ VREF ─┴─────────┘ ▲ pg_en (bias off while asleep)                         cap_cmim
 ```
 
 The leaf cells are xschem schematics in `xschem/` and the levels above are hand-written SPICE in `spice/`. The
@@ -33,8 +33,9 @@ routed layout and the whole macro are not drawn into the macro yet (signoff/pend
 | hood_rcdet | xschem/hood_rcdet.sch | rhigh 58.6 kohm and three 26 um cap_cmim units, 3.0 pF |
 | hood_inv | xschem/hood_inv.sch | trigger inverter, PMOS 200/0.13 um, NMOS 60/1.5 um |
 | hood_clamp | xschem/hood_clamp.sch | clamp NMOS, 8 x 375 um at L = 0.13 um, two half rows either side of the gate spine |
-| hood_div | xschem/hood_div.sch | five equal 68 kohm rppd units, tap after three |
-| hood_pgcmp | xschem/hood_pgcmp.sch | 5-T OTA with rppd-referenced tail, output inverter |
+| hood_div | xschem/hood_div.sch | five equal 248 kohm rppd units, 1.22 Mohm, tap after three |
+| hood_pgcmp | xschem/hood_pgcmp.sch | 5-T OTA with rppd-referenced tail (0.77 uA at tt), second gain stage and buffer; PG_EN low switches the bias off and holds PG_RAW low |
+| hood_pg | spice/hood_pg.spice | the power-good block: divider and comparator as one level |
 | hood_header | spice/hood_header.spice, layout/hood_header.tcl | trickle cell and three main segments, 7.86 mm in all; drawn, 147.7 x 105.2 um |
 | hood_esd | spice/hood_esd.spice, layout/hood_esd.tcl | clamp core: detector, inverter, clamp; drawn, 83 x 75 um |
 | hood_core, hood | spice/hood.spice | the analog core with its kit buffers, and the macro with the sequencer |
@@ -52,8 +53,8 @@ of drivers, with the trickle cell's ballasts at the bottom left.
 
 The table gives every row of the specification, and the project's own rows, with the figure at the typical corner
 (tt, 1.2 V, 27 C) and the worst over the corners each row names. Every figure is from CI on a clean clone at commit
-a95da79 (`bash .ci/run`, empty HOME; 6.8 minutes on 8 cores) unless the source says otherwise. That run signed off
-all three configurations: SIGNOFF PASS for signoff/hood.toml (25 of 25 rows, 2 planted faults caught),
+13ca559 (`bash .ci/run`, empty HOME; 7.7 minutes on 8 cores) unless the source says otherwise. That run signed off
+all three configurations: SIGNOFF PASS for signoff/hood.toml (28 of 28 rows, 3 planted faults caught),
 signoff/hood_esd.toml (the clamp core: DRC 0, LVS match, cdm_core, 1 fault caught) and signoff/hood_header.toml (the
 header: DRC 0, LVS match, header_drop_block and s0a_current, 2 faults caught). In hood.toml the drawn cells are
 exactly hood_esd and hood_header, each simulated as its extraction (capacitance only, fingers merged); hood_div,
@@ -66,68 +67,77 @@ figures.
 | cdm_peak: decap peak, 2 A CDM-like pulse | at most 2.8 V | 1.402 V | 1.651 V at ss_hot | extracted core and header |
 | tlp_peak: rail peak, 1.33 A for 100 ns | at most 3.0 V | 1.196 V | 1.353 V at ss_hot | extracted core and header |
 | cdm_core: the core alone on the decap, 2 A | at most 2.8 V | 1.402 V | 1.651 V at ss_hot | extracted core, hood_esd.toml |
-| wake_clamp: clamp current in a wake-up | at most 1 mA | 0.0172 mA | 0.0405 mA at ff_hot | extracted core and header |
-| wake_pg: EN to PG | at most 5 us | 3.46 us | 3.66 us at ss_cold | extracted core and header, schematic power-good |
-| wake_ramp: rail 10% to 90% | 1.5 to 3.0 us | 2.23 us | 2.23 us at tt, 2.61 us at ss_hot | the same |
+| wake_clamp: clamp current in a wake-up | at most 1 mA | 0.0166 mA | 0.0398 mA at ff_hot | extracted core and header |
+| wake_pg: EN to PG | at most 5 us | 3.46 us | 3.70 us at ss_cold | extracted core and header, schematic power-good |
+| wake_ramp: rail 10% to 90% | 1.5 to 3.0 us | 2.24 us | 2.24 us at tt, 2.38 us at ss_cold | the same |
 | func_tt: failed checks of wake, load and sleep | 0 | 0 | 0 (tt only) | the same |
 | func: the same at every corner | 0 | 0 | 0 at every corner | the same |
-| pg_trip: trip less 0.9 VDD, 40 samples at ss_cold | within 27 mV | 2.56 mV (one run) | 7.28 mV (sample 19); mean 1.70, sigma 2.60 mV | schematic power-good; tt by signoff sim |
-| header_drop: 20 mA, every segment on | at most 30 mV | 12.0 mV | 16.80 mV at ss_hot | extracted header in the macro; tt by signoff sim |
+| pg_trip: trip less 0.9 VDD, 40 samples at ss_cold | within 27 mV | - | -5.33 mV (worst sample); mean 0.11, sigma 2.29 mV | schematic power-good |
+| pg_trip_corners (stretch): the same at tt, ss_hot, ff_hot | within 27 mV | 5.70 mV (worst sample) | 6.67 mV at ff_hot | the same |
+| pg_trip_sigma (stretch): sigma of the 40 samples, every corner | at most 4.5 mV (27 / 6) | 2.30 mV | 2.31 mV | the same |
+| pg_restart_false: PG_RAW high while PG_EN is low or the rail under the trip | 0 | 0 | 0 at every corner | schematic power-good |
+| header_drop: 20 mA, every segment on | at most 30 mV | 12.0 mV | 16.80 mV at ss_hot | extracted header in the macro; tt from the wake bench's drop_load_mv |
 | header_drop_block: the same on the header alone | at most 30 mV (budget 20 mV) | - | 16.80 mV at ss_hot | extracted header, hood_header.toml |
 | s0a_current: S0a alone into a grounded rail | at most 0.8 mA | 0.579 mA | 0.710 mA at ff_hot | extracted header, hood_header.toml |
-| iq: enabled, unloaded, logic on kit cells | at most 20 uA | 8.85 uA: core 6.60, logic 2.25 | tt only | extracted core and header, synthesised logic |
+| iq: enabled, unloaded, logic on kit cells | at most 20 uA | 5.95 uA: core 2.62, logic 3.33 | tt only | extracted core and header, schematic power-good, synthesised logic |
+| sleep_tt: the whole macro asleep, rail at 0 V, clock running | at most 0.5 uA | 0.385 uA | tt only | the same |
+| sleep: the same at every corner | at most 10 uA | 0.385 uA | 9.72 uA at ff_hot | the same |
 | sleep_header: header into a 0 V rail, asleep | at most 8 uA | 0.049 uA | 7.14 uA at ff_hot | extracted header |
 | clamp_leak (stretch): clamp leakage | at most 50 uA | 0.18 uA | 19.0 uA at ff_hot | extracted core; tt by signoff sim |
-| model_wake: model against transistors, EN to pg_raw | at most 10% | 0.055% | 1.55% at ff_hot | model against the transistors above |
-| seq_bench: failed checks of the sequencer's bench (17 cases) | 0 | 0 | tt only | RTL and model |
+| model_wake: model against transistors, EN to pg_raw | at most 10% | 0.17% | 1.98% at ff_hot | model against the transistors above |
+| seq_bench: failed checks of the sequencer's bench (23 cases) | 0 | 0 | tt only | RTL and model |
 | seq_reset: unknown outputs after reset | 0 | 0 | tt only | synthesised netlist in Icarus |
 | seq_route: routing violations in the kit's flow | 0 | 0 | tt only | routed layout |
-| seq_setup_slow, seq_hold_slow: slack, 5% derate | at least 0 | 9.344 ns, 0.318 ns | the flow's slow corner | routed layout with its parasitics |
-| seq_setup_fast, seq_hold_fast: slack, 5% derate | at least 0 | 9.739 ns, 0.093 ns | the flow's fast corner | routed layout with its parasitics |
+| seq_setup_slow, seq_hold_slow: slack, 5% derate | at least 0 | 9.311 ns, 0.325 ns | the flow's slow corner | routed layout with its parasitics |
+| seq_setup_fast, seq_hold_fast: slack, 5% derate | at least 0 | 9.726 ns, 0.095 ns | the flow's fast corner | routed layout with its parasitics |
 | mode_short to mode_powerup: failed checks of six mode changes | 0 | 0 each | tt only | extracted core and header (section 2.1) |
 
-header_drop_block and s0a_current are the header's own rows (signoff/hood_header.toml), and sleep_header is a row of
-hood.toml; the specification's 30 mV drop is met with the header alone held to 20 mV, so that its metal from the VDD
-pin to the VDDG pin has 3 mV left (a hand estimate of that metal gives 38 to 67 mohm at 105 C, against 0.15 ohm;
-doc/design-notes.md, section 9). The tt figures of trip, drop and leak, whose rows name other corners, are from
-`signoff sim signoff/hood.toml trip leak --corner tt --samples 0` at commit fd979a4 (trip 2.561 mV, leak 0.184 uA;
-neither bench holds the header) and `signoff sim signoff/hood.toml drop --corner tt` on the drawn header at commit
-d015a39 (12.04 mV). The project's own rule script gives LU.b 5.1 um at worst on the core and 7.7 um on the header
+header_drop_block and s0a_current are the header's own rows (signoff/hood_header.toml); sleep_tt, sleep,
+sleep_header, pg_restart_false, pg_trip_corners and pg_trip_sigma are rows of hood.toml beyond the specification.
+The specification's 30 mV drop is met with the header alone held to 20 mV, so that its metal from the VDD pin to the
+VDDG pin has 3 mV left (a hand estimate of that metal gives 38 to 67 mohm at 105 C, against 0.15 ohm;
+doc/design-notes.md, section 9). The tt figure of leak, whose row names ff_hot, is from `signoff sim
+signoff/hood.toml leak --corner tt` at commit fd979a4 (0.184 uA; the bench holds neither the header nor the
+power-good block). The project's own rule script gives LU.b 5.1 um at worst on the core and 7.7 um on the header
 (limit 20 um) and no wide-metal spacing error on either (`make rules`, same CI run).
 
 The figures beside the rows, from the same run of signoff/hood.toml:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| wake lag_max_mv (rail less N_RC) | 154.2 | 120.2 | 172.0 | 103.3 |
-| wake vng_peak_mv (clamp gate) | 68.5 | 1.7 | 108.9 | 2.0 |
-| wake vstep_s1_mv (rail step at S1) | 79.2 | 75.4 | 74.8 | 90.5 |
-| wake v_rail_en (idle rail when EN rises), V | 0.012 | 0.189 | 0.001 | 0.212 |
-| wake iclamp_sleep_ua (clamp pin's peak as EN falls) | 396 | 173 | 208 | 562 |
-| wake vng_sleep_mv (clamp gate's peak then) | 1.23 | 0.99 | 0.75 | 2.11 |
-| sleep sleep_ua (whole macro asleep), uA | 4.67 | 4.58 | 3.73 | 14.98 |
-| sleep: logic, core and header, uA | 2.24, 2.43, 0.049 | 1.99, 2.60, 0.71 | 1.95, 1.77, 0.002 | 4.31, 10.68, 7.14 |
+| wake lag_max_mv (rail less N_RC) | 152.2 | 86.3 | 171.9 | 99.2 |
+| wake vng_peak_mv (clamp gate) | 58.1 | 0.4 | 108.0 | 1.6 |
+| wake vstep_s1_mv (rail step at S1) | 76.4 | 69.0 | 70.0 | 86.1 |
+| wake v_rail_en (idle rail when EN rises), V | 0.031 | 0.473 | 0.003 | 0.250 |
+| wake iclamp_sleep_ua (clamp pin's peak as EN falls) | 396 | 173 | 208 | 561 |
+| wake vng_sleep_mv (clamp gate's peak then) | 1.23 | 0.98 | 0.75 | 2.11 |
+| sleep: logic, core (header, power-good block), uA | 0.327, 0.059 (0.049, 0.0005) | 0.308, 0.726 (0.706, 0.0016) | 0.271, 0.003 (0.002, 0.00005) | 2.138, 7.584 (7.136, 0.021) |
+| pg_on t_pg_on_ns (PG_EN rising to PG_RAW settled) | 57.9 | 71.1 | 82.8 | 39.6 |
+| pg_on i_off_na (comparator asleep) | 0.45 | 1.61 | 0.04 | 21.1 |
+| model par_t_pg_rise (comparator delay on the wake-up's slope), ns | 155.6 | 180.2 | 184.6 | 130.6 |
 | cdm vdd_peak_v (floating VDD) | 1.169 | 1.439 | 1.232 | 1.230 |
 | tlp vrail_110ns_v | 1.196 | 1.353 | 1.278 | 1.187 |
 | tlp hold_ns (N_G above the 1.33 A level) | 112.0 | 111.7 | 111.8 | 111.9 |
 
 At ff_hot and ss_hot the header's off-state leakage holds the idle rail above 10% of the supply when EN rises, so
-the ramp there is timed from EN. At sleep the header's 90 um last stages turn its segments off within a nanosecond,
-and the gates' overlap kicks the rail 7 to 12 mV over the supply, where it then floats on the decap: the clamp core's
-pin carries that edge for about 0.1 ns as displacement current (iclamp_sleep_ua), while its gate rises by 2 mV at
-most. In both stress benches N_G
-follows the rail until the pulse ends, so hold_ns is set by the pulse, not by the detector, and the rail stays under
-1.7 V, where the clamp carries the pulse with its gate near its drain. The extraction adds no metal resistance; a
-hand estimate of the core's own rail and ground metal, about 77 mohm, adds some 0.15 V at 2 A (doc/design-notes.md,
-section 6).
+the ramp there is timed from EN; with the divider at 1.22 Mohm it loads the idle rail less, which rises to 0.47 V at
+ss_hot. At sleep the header's 90 um last stages turn its segments off within a nanosecond, and the gates' overlap
+kicks the rail 7 to 12 mV over the supply, where it then floats on the decap: the clamp core's pin carries that edge
+for about 0.1 ns as displacement current (iclamp_sleep_ua), while its gate rises by 2 mV at most. In both stress
+benches N_G follows the rail until the pulse ends, so hold_ns is set by the pulse, not by the detector, and the rail
+stays under 1.7 V, where the clamp carries the pulse with its gate near its drain. The extraction adds no metal
+resistance; a hand estimate of the core's own rail and ground metal, about 77 mohm, adds some 0.15 V at 2 A
+(doc/design-notes.md, section 6).
 
-**Sleep current.** The sleep bench holds the macro asleep (EN low, RST_N high, the clock running, the rail held at
-0 V), with the sequencer synthesised on the kit's cells. The header's share meets its 8 uA at every corner. The
-whole macro's figure does not meet its goals of 0.5 uA at tt and 10 uA at ff_hot, which are not rows: the comparator
-and its bias (about 2.4 uA at tt) and the free-running side of the logic (about 2.2 uA at tt) are not put to sleep
-yet. The iq bench's other corners, outside CI (`signoff sim signoff/hood.toml iq --corner ff_hot,ss_hot,ss_cold`
-at commit c5db07e), give 7.44 uA at ss_hot, 6.76 uA at ss_cold and 35.2 uA at ff_hot, over the 20 uA that the
-specification sets at tt alone; the clamp's own 19 uA of leakage is most of it.
+**Sleep and quiescent current.** While the lane sleeps the sequencer holds pg_en low, which switches the
+comparator's bias off and holds PG_RAW low, and a kit clock gate that EN opens stops its free-running side. The whole
+macro asleep (EN low, RST_N high, the clock running, the rail held at 0 V, the sequencer synthesised on the kit's
+cells) draws 0.385 uA at tt and 9.72 uA at ff_hot, where the header's 7.14 uA is most of it; 0.31 uA of the logic's
+0.33 uA at tt is the clock gate's own clock input. In ON the macro draws 5.95 uA at tt: the divider, now 1.22 Mohm,
+and the comparator 2.20 uA of it, and the logic 3.33 uA, 1.1 uA more than before since its clock gate now drives
+the synchronisers' clock from VDD. The iq bench at the other corners was last run on the previous power-good block
+(`signoff sim signoff/hood.toml iq --corner ff_hot,ss_hot,ss_cold` at commit c5db07e: 7.44, 6.76 and 35.2 uA) and
+not rerun since; the 20 uA that the specification sets applies at tt alone.
 
 ### 2.1 Mode changes
 
@@ -137,12 +147,12 @@ failures.
 
 | Row | Case | Figures |
 |---|---|---|
-| mode_short | rail shorted by 0.1 ohm from before EN | TIMEOUT 10.10 us after EN; supply 1.57 mA (10 ns average) against the trickle's 1.68 mA; S1 to S3 never on |
+| mode_short | rail shorted by 0.1 ohm from before EN | TIMEOUT 10.10 us after EN; supply 1.56 mA (10 ns average) against the trickle's 1.68 mA; S1 to S3 never on |
 | mode_load_ramp | 20 mA load from mid-ramp | rail held at 87 mV, S1 never on, TIMEOUT at 10.10 us; clamp 0.010 mA |
-| mode_overload | 200 mA in ON | rail 1.061 V, 19 mV under the trip; FAULT 462 ns after the load (370 ns after pg_raw falls); header 212 mA for 459 ns |
-| mode_short_on | 0.1 ohm short in ON | FAULT 382 ns after the short (354 ns after pg_raw falls); header 5.07 A for about 2 ps as the bench's ideal switch closes, then at most 1.06 A (the wave from a rerun outside CI, design notes section 9), for 379 ns in all, 234 nC |
-| mode_rewake | EN low in mid-ramp, high again 1 us later | rail 0.76 V at the second EN; PG 2.72 us after it; clamp 0.016 mA |
-| mode_powerup | VDD from 0 in 1 us and in 20 ns, RST_N and EN low | rail 6.5 and 6.5 mV; clamp 1.1 and 82 uA; header gates trail VDD by 175 and 269 mV |
+| mode_overload | 200 mA in ON | rail 1.061 V, 19 mV under the trip; FAULT 622 ns after the load (376 ns after pg_raw falls); header 212 mA for 619 ns |
+| mode_short_on | 0.1 ohm short in ON | FAULT 422 ns after the short (370 ns after pg_raw falls); header 3.82 A at the instant the bench's ideal switch closes, then about 1 A at most (design notes section 9), over 0.1 A for 419 ns, 257 nC |
+| mode_rewake | EN low in mid-ramp, high again 1 us later | rail 0.77 V at the second EN; PG 2.72 us after it; clamp 0.016 mA |
+| mode_powerup | VDD from 0 in 1 us and in 20 ns, RST_N and EN low | rail 6.6 and 6.5 mV; clamp 1.1 and 82 uA; header gates trail VDD by 175 and 269 mV |
 
 ### 2.2 Crossings
 
@@ -155,12 +165,14 @@ crossing; doc/crossings.rst holds every figure. The worst were cdm_peak 1.651 V 
 
 ### 2.3 Planted faults
 
-Five faults are planted, each a patch that signoff applies to a copy of the project, and all five are caught. A
+Six faults are planted, each a patch that signoff applies to a copy of the project, and all six are caught. A
 fault in the drawn header patches its layout script and its schematic together, and its build redraws and
 re-extracts the header. In hood.toml, tests/faults/header_well_on_rail.patch ties the main segments' n-well to the
 gated rail: the well diodes then carry 1.58 A into a shorted rail and mode_short fails (4 failed checks);
 tests/faults/seq_loss_filter_short.patch makes the sequencer's loss filter count one sample short, which seq_bench
-catches. In hood_header.toml, tests/faults/trickle_ballast_half.patch draws S0a's ballast at half its length, and
+catches; tests/faults/pg_switch_at_foot.patch draws the comparator's bias switch at the foot of its bias resistor, and
+the charge held above it pulses PG_RAW high on enable with the rail under the trip, which pg_restart_false catches at
+ss_hot and ff_hot. In hood_header.toml, tests/faults/trickle_ballast_half.patch draws S0a's ballast at half its length, and
 s0a_current reads 0.85 to 1.34 mA against 0.8 mA; tests/faults/header_gate_off_driver.patch stops one segment's gate
 spine short of its driver, which LVS finds. In hood_esd.toml, tests/faults/clamp_row_off_gate_bus.patch leaves one
 row of clamp fingers off the gate bus, which LVS finds.
@@ -168,9 +180,11 @@ row of clamp fingers off the gate bus, which LVS finds.
 ### 2.4 Model, sequencer and datasheet
 
 The real-number model, model/hood_rnm.sv, takes its parameters from block runs at each corner (benches/model/run.tcl)
-and agrees with the transistors on the wake-up time, EN to pg_raw's first rise, within 1.6% at every corner; at
-ff_hot the rest is the idle rail, set by the balance of the header's and the clamp's leakages (doc/design-notes.md,
-section 9). The sequencer's bench, tb/hood_seq_tb.sv, runs 17 cases around the RTL and the model; its reset test
+and agrees with the transistors on the wake-up time, EN to pg_raw's first rise, within 2.0% at every corner; at the
+hot corners the rest is the idle rail, set by the balance of the header's and the clamp's leakages
+(doc/design-notes.md, section 9). The comparator's restart from PG_EN is fitted too (T_CMP_ON, from
+benches/model/cmp_on.sp). The sequencer's bench, tb/hood_seq_tb.sv, runs 23 cases around the RTL and the model; its
+reset test
 runs the synthesised netlist on the kit's cell models; flow/hood_seq_flow.tcl takes it through the kit's stock
 OpenROAD flow to a routed 113 x 113 um layout. doc/datasheet.rst holds the figures at every corner, the detector's
 time constant and lag window, the trip histogram and the curves (doc/wake.png, cdm.png, tlp.png, trip.png), and the

@@ -119,6 +119,30 @@ threshold; before, they sat at 0 V, which no CMOS output does. The header gates'
 and from 333 to 351 mV, through the second buffer, and the rail's peak from 3.07 to 3.15 mV; mode_powerup still has
 0 failures.
 
+**pg_en and the logic asleep.** The sequencer has a ninth output, pg_en, a flop on the gated clock (pg_en <= state_next
+!= OFF), so it rises with S0a, stays high in every state that reads pg_raw and in FAULT, and clears at once with
+everything else when EN or RST_N falls. The free-running side now runs on a second kit clock gate, the wake gate
+(sg13g2_lgcp_1 on CLK, its GATE EN and RST_N): its latch takes EN with no flop between, so its output carries only
+whole high phases, its first rise is CLK's first rise after EN, and S0a still comes on the third clock edge after EN
+at every phase (seqtb en_after_idle). While the lane sleeps it holds the clock low, so the run flops, the pg_raw
+synchroniser and the state's clock gate stop. seqtb has 23 cases, 6 of them new: pg_en in every state, EN toggled in
+each state, a wake from a stopped clock in four orders, 160 EN pulses of 1 to 39 ns at random phases from a fixed
+seed while asleep, RST_N in each state, and a re-wake on the model; the reset test's fifth run has the clock stopped
+high from power-up. The flow routes with 0 violations and slacks of 9.311 and 0.325 ns (slow) and 9.726 and 0.095 ns
+(fast), and its timing sessions stop if no timed path reaches the wake gate's enable. The sleeping logic draws
+0.33 uA at tt (2.24 before) and 2.14 uA at ff_hot (4.31); of the 0.33 uA, 0.31 is the wake gate's own clock input.
+In ON the logic draws 3.33 uA in place of 2.25: the wake gate now drives the run flops, the synchroniser and the state's
+clock gate from VDD, whose clock pins the bench's clock buffer drove before.
+
+**A latch with an OR gate had two operating points.** The first wake gate was CLK ORed with a kit latch's output on
+the gated clock. It drew 0.024 uA asleep, passed seqtb and routed, but with CLK and EN low it has two stable states,
+and ngspice's operating point settled between them (0.6 V, 118 uA); the sleep run recovered at the first clock edge,
+the iq logic run stopped. The kit's clock gate replaced it.
+
+**The model's wake-up stuck unknown once the clock stopped.** model/hood_rnm_wake.sv set RST_N and EN low in their
+declarations, so no clear edge came, and with the clock stopped in reset nothing else cleared the run flops. Both are
+now driven low at 0.5 ns; the model's figures are unchanged.
+
 ## 5. Benches
 
 **The iq transient stopped on the clock.** With the bench clock fed to a kit buffer through 50 ohm, the transient
@@ -152,6 +176,7 @@ integrating the charge, since `meas avg` runs a step past its window and read 2.
 |---|---|---|---|---|
 | Whole macro, one deck (benches/iq.sp, commit feae474) | 8.8604 | 6.6117 | 2.2487 | 952 s |
 | Two halves (benches/iq/run.tcl, same command on this tree) | 8.8540 | 6.5998 | 2.2542 | 265 s (core 34 s, logic 254 s) |
+| Two halves, the comparator at a third of its current and the wake gate (CI at commit 13ca559) | 5.9504 | 2.6196 | 3.3308 | 339 s in CI |
 
 The two agree within 0.07%. The logic's run uses KLU, which took 312 s in place of 409 s with ngspice's own solver
 for the same figure within 0.06%, and a 1 ns print step: at 5 ns the core's run stopped with 'timestep too small' at a
@@ -172,9 +197,24 @@ core, schematic power-good block):
 | ss_cold | 3.725 | 1.952 | 1.774 | 0.002 |
 | ff_hot | 14.98 | 4.305 | 10.68 | 7.136 |
 
-The header's share meets its 8 uA at every corner (row sleep_header). The whole figure misses its goals of 0.5 uA at tt
-and 10 uA at ff_hot: the comparator and its bias draw 2.4 uA at tt and the free-running logic 2.2 uA while the lane
-sleeps, and neither is put to sleep yet. The goals are not rows; they are printed as figures until both are.
+The header's share meets its 8 uA at every corner (row sleep_header). The whole figure then missed its goals of
+0.5 uA at tt and 10 uA at ff_hot: the comparator and its bias drew 2.4 uA at tt and the free-running logic 2.2 uA
+while the lane slept.
+
+**The comparator and the logic asleep.** With pg_en switching the comparator's bias and the wake gate stopping the
+logic's clock (sections 2 and 4), the same bench, now with the power-good block on a supply of its own, gives in uA
+(CI on a clean clone at commit 13ca559):
+
+| Corner | sleep_ua | Logic | Core | Header, into the rail | Power-good block |
+|---|---|---|---|---|---|
+| tt | 0.385 | 0.327 | 0.059 | 0.049 | 0.0005 |
+| ss_hot | 1.034 | 0.308 | 0.726 | 0.706 | 0.0016 |
+| ss_cold | 0.275 | 0.271 | 0.003 | 0.002 | 0.00005 |
+| ff_hot | 9.722 | 2.138 | 7.584 | 7.136 | 0.021 |
+
+Both goals are now rows, sleep_tt (at most 0.5 uA at tt) and sleep (at most 10 uA at every corner), and both are met;
+ff_hot keeps 0.28 uA of margin, the header's leakage most of its figure. The bench builds the core from its parts, as
+spice/hood.spice builds hood_core, so that the power-good block's supply can be read apart.
 
 ## 6. Clamp core layout
 
@@ -386,7 +426,9 @@ the header's own capacitance and its gates, pulled to -0.32 V by their drain ove
 carries 1.06 A at most, falling to 0.62 A over 60 ns as the weak 2/2 um pull-downs bring the gates back to 0 V, until
 the fault turns it off 379 ns after the short (234 nC, against 298 nC before). The 2 A taken for the straps above
 bounds it. The main segments' gate-source voltage reaches 1.56 V in this fault alone: the gates stay under -0.2 V for
-about 12 ns and under -0.1 V for about 25 ns.
+about 12 ns and under -0.1 V for about 25 ns. With the slower comparator of section 2 the fault comes 422 ns after the
+short, the header carrying over 0.1 A for 419 ns and 257 nC (CI at commit 13ca559; its spike at the switch's closing
+read 3.82 A).
 
 **Both header faults simulated the clean header once it was drawn.** header_well_on_rail and trickle_ballast_half
 patched the schematics and built with `make netlists`, which left the drawn header's extraction, the netlist that the
