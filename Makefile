@@ -15,7 +15,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 .PHONY: all netlists cosim syn layout extract layout-png rules sim test tests schematics-check signoff crossings \
         plots seqtb flow clean
 
-all: netlists cosim syn layout extract header-layout header-extract
+all: netlists cosim syn layout extract header-layout header-extract pg-layout pg-extract
 
 # Leaf netlists
 # xschem comments out the top cell's .subckt lines; they are restored so that the file can be included as it is.
@@ -90,15 +90,33 @@ $(BUILD)/extracted/hood_header_merged.spice: $(BUILD)/layout/hood_header.gds $(N
 	signoff extract -D merged= signoff/hood_header.toml hood_header
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/hood_header.spice $@
 
-# Pictures of the drawn core and header, by KLayout
-layout-png: $(BUILD)/layout/hood_esd.gds $(BUILD)/layout/hood_header.gds layout/plot.py
+# Power-good block layout, drawn in Magic, and its extraction (single fingers: Magic's netlist as it is)
+.PHONY: pg-layout pg-extract
+
+pg-layout: $(BUILD)/layout/hood_pg.gds
+
+$(BUILD)/layout/hood_pg.gds: layout/hood_pg.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/hood_pg.log 2>&1
+	test -s $@
+
+pg-extract: $(BUILD)/extracted/hood_pg.spice
+
+$(BUILD)/extracted/hood_pg.spice: $(BUILD)/layout/hood_pg.gds $(NETLISTS)
+	signoff extract signoff/hood_pg.toml hood_pg
+
+# Pictures of the drawn core, header and power-good block, by KLayout
+layout-png: $(BUILD)/layout/hood_esd.gds $(BUILD)/layout/hood_header.gds $(BUILD)/layout/hood_pg.gds layout/plot.py
 	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_esd -r layout/plot.py
 	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_header -rd size=900x840 -r layout/plot.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_pg -rd size=300x1000 -r layout/plot.py
 
-# The project's own LU.b and wide-metal spacing check of the drawn core and header
-rules: layout header-layout
+# The project's own LU.b and wide-metal spacing check of the drawn core, header and power-good block
+rules: layout header-layout pg-layout
 	tclsh tests/rules.tcl core
 	tclsh tests/rules.tcl core $(BUILD)/layout/hood_header.gds hood_header
+	tclsh tests/rules.tcl core $(BUILD)/layout/hood_pg.gds hood_pg
 
 # The sequencer's bench around the model and its reset test on the synthesised netlist
 seqtb: syn
@@ -130,17 +148,21 @@ schematics-check:
 	diff -u xschem/hood_pgcmp.sch $(BUILD)/gen/hood_pgcmp.sch
 	diff -u xschem/hood_clamp.sch $(BUILD)/gen/hood_clamp.sch
 
-# The three configurations side by side: the clamp core's and the header's runs end well inside the macro's.
+# The four configurations side by side: the clamp core's, the header's and the power-good block's runs end well inside
+# the macro's.
 signoff: all
 	@mkdir -p $(BUILD)/signoff
 	status=0; \
 	signoff run signoff/hood_esd.toml --out $(BUILD)/signoff/hood_esd > $(BUILD)/signoff/hood_esd.log 2>&1 & core=$$!; \
 	signoff run signoff/hood_header.toml --out $(BUILD)/signoff/hood_header > $(BUILD)/signoff/hood_header.log 2>&1 & \
 	header=$$!; \
+	signoff run signoff/hood_pg.toml --out $(BUILD)/signoff/hood_pg > $(BUILD)/signoff/hood_pg.log 2>&1 & pg=$$!; \
 	signoff run signoff/hood.toml --out $(BUILD)/signoff/hood || status=1; \
 	wait $$core || status=1; \
 	wait $$header || status=1; \
-	echo; cat $(BUILD)/signoff/hood_esd.log; echo; cat $(BUILD)/signoff/hood_header.log; exit $$status
+	wait $$pg || status=1; \
+	echo; cat $(BUILD)/signoff/hood_esd.log; echo; cat $(BUILD)/signoff/hood_header.log; echo; \
+	cat $(BUILD)/signoff/hood_pg.log; exit $$status
 
 # Crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := wake cdm tlp drop leak trip pg_on

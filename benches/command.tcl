@@ -68,9 +68,8 @@ proc bench::spiceinit {args} {
 }
 
 # The levels above the cells, from the files of spice/ given, with the sequencer's compiled path resolved. Their
-# includes of the drawn header and clamp core are left out (the netlist that signoff passes holds them), and so is
-# that of the power-good level, which the list of files must then hold. Any other include fails, since the bench
-# would not know of it.
+# includes of the drawn blocks, the header, the clamp core and the power-good block, are left out (the netlist that
+# signoff passes holds them). Any other include fails, since the bench would not know of it.
 proc bench::levels {files} {
     variable name
     variable root

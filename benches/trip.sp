@@ -9,21 +9,22 @@ HOOD power-good trip bench
 .param vdd=1.2
 .param k=0.6                 $ drawn ratio: TAP three of five units up
 .param rsrc=10                $ rail source resistance
+.include spice/hood_pg.spice
 .csparam vddc={vdd}
 .csparam kc={k}
 
 * supplies and rail
 Vsup vdd 0 {vdd}
-Vicmp vdd vdd_cmp 0           $ comparator current
+Vicmp vdd vdd_cmp 0           $ comparator current: the block's VDD feeds the comparator alone
 Vrail vr 0 PWL(0 0 10u {0.85*vdd} 50u {0.95*vdd} 52u {vdd} 56u {vdd})
 Rsrc vr VDDG {rsrc}
 
-* divider, reference, comparator and its load; the comparator enabled by a kit buffer, as in operation
-Xdiv VDDG TAP 0 hood_div
+* reference, power-good block (divider and comparator) and its load; the comparator enabled by a kit buffer, as in
+* operation
 Vref0 vref0 0 {0.9*k*vdd}
 Rref vref0 VREF 10k
 Xen PG_EN vdd vdd 0 sg13g2_buf_1
-Xcmp vdd_cmp 0 TAP VREF PG_EN PG_RAW hood_pgcmp
+Xpg vdd_cmp 0 VDDG VREF PG_EN PG_RAW hood_pg
 Xload pg_buf PG_RAW vdd 0 sg13g2_buf_1
 
 .save v(VDDG) v(PG_RAW) i(Vrail) i(Vicmp)

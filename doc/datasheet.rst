@@ -11,17 +11,19 @@ Header and overstress discharge for a 1.2 V lane rail, IHP SG13G2, sg13_lv devic
 ---------------
 
 HOOD is a hard macro that switches the always-on 1.2 V supply VDD onto a lane's rail VDDG through a segmented PMOS
-header. A sequencer paces the header so that the rail ramps in 1.5 to 3 us and reports power-good on PG. While the
-lane is unpowered, an RC-inverter-NMOS clamp on the rail keeps the rail's decap under 2.8 V when a 2 A
-charged-device-like pulse hits it. HOOD's distinguishing technique is its current-bounded wake-up (section 5): the
-ramp starts on a trickle segment whose ballast passes less current than the clamp's 1 mA limit, so a false trigger
-of the clamp during a wake-up can never divert more than the trickle supplies.
+header. A sequencer paces the header so that the rail ramps in 1.5 to 3 us and reports power-good on PG; while the lane
+sleeps it switches the power-good comparator off and stops its own clock. While the lane is unpowered, an
+RC-inverter-NMOS clamp on the rail keeps the rail's decap under 2.8 V when a 2 A charged-device-like pulse hits it.
+HOOD's distinguishing technique is its current-bounded wake-up (section 5): the ramp starts on a trickle segment whose
+ballast passes less current than the clamp's 1 mA limit, so a false trigger of the clamp during a wake-up can never
+divert more than the trickle supplies.
 
 The macro holds the header (hood_header: the trickle cell hood_seg_trickle, with S0a's 2.0 kohm and S0b's 1.2 kohm
 rppd ballasts, and three main segments hood_seg of 2620 um each at L = 0.3 um, 7.86 mm in all), the clamp core
-(hood_esd: detector hood_rcdet, inverter hood_inv, clamp hood_clamp), the power-good divider and comparator (hood_div,
-hood_pgcmp) and the sequencer (rtl/hood_seq.sv), as the block diagram below shows. The header and the clamp core are
-drawn and extracted (section 13); the power-good block and the whole macro are not drawn yet.
+(hood_esd: detector hood_rcdet, inverter hood_inv, clamp hood_clamp), the power-good block (hood_pg: divider hood_div
+and comparator hood_pgcmp, whose bias the sequencer's pg_en switches) and the sequencer (rtl/hood_seq.sv), as the
+block diagram below shows. The header and the clamp core are drawn and extracted (section 13); the power-good block
+and the whole macro are not drawn yet.
 
 ::
 
@@ -32,8 +34,8 @@ drawn and extracted (section 13); the power-good block and the whole macro are n
     CLK ─►│ hood_seq (SystemVerilog) ──► PG, TIMEOUT     VDDG ── rail metal ── VDDG_ESD ──┬────────┐
     RST_N►│   ▲ pg_raw                                    │                       rhigh   │        │
     EN ──►│   │                                           │                  N_RC ├─► inverter ─► N_G ─► 3 mm NMOS clamp
-          │ hood_pgcmp: 5-T OTA + inverter ◄── TAP ◄── hood_div (5 x 68 kohm rppd, k = 3/5)
-    VREF ─┴──────────┘                                                       cap_cmim
+          │ hood_pgcmp: 5-T OTA, gain stage ◄── TAP ◄── hood_div (5 x 248 kohm rppd, k = 3/5)
+    VREF ─┴─────────┘ ▲ pg_en (bias off while asleep)                         cap_cmim
 
 
 2. Ports
@@ -95,12 +97,13 @@ each mode, how it is entered, and what the outputs and the header do in it.
    * - Sleep
      - RST_N low or EN low, at once and without a clock edge
      - PG low, TIMEOUT low
-     - every segment off; the rail floats on its decap and leaks down (the header's off-state leakage holds an
-       unloaded rail near 0.21 V at ff_hot and 0.19 V at ss_hot); the clamp guards the rail; the macro draws
-       4.67 uA at tt (section 4.1)
+     - every segment off; the rail floats on its decap and leaks down (the header's off-state leakage holds an unloaded
+       rail near 0.25 V at ff_hot and 0.47 V at ss_hot); the clamp guards the rail; pg_en is low, so the comparator is
+       off and PG_RAW low, and the sequencer's wake gate holds its clock low; the macro draws 0.385 uA at tt
+       (section 4.1)
    * - Wake
      - EN high with RST_N high: the sequencer leaves reset two clock cycles later
-     - PG low
+     - PG low; pg_en high from S0a, so the comparator restarts
      - S0a (trickle, at most 0.8 mA) from the first gated cycle; S0b 25 cycles later; the three main segments one
        by one, 5 cycles apart, once pg_raw has held high for 4 cycles
    * - ON
@@ -110,19 +113,20 @@ each mode, how it is entered, and what the outputs and the header do in it.
    * - FAULT
      - no pg_raw within 250 cycles of S0a (10.1 us after EN), or pg_raw low for 8 cycles from S1 on
      - TIMEOUT high, PG low
-     - every segment off, until EN falls or RST_N is low
+     - every segment off, until EN falls or RST_N is low; pg_en stays high
 
 4. Electrical characteristics
 -----------------------------
 
-The table below gives every row of the specification with its figure at each of the four corners: tt (typical,
-1.2 V, 27 C), ss_hot (slow, 1.08 V, 105 C, worst-case passives), ss_cold (slow, 1.08 V, 0 C, worst-case passives) and
-ff_hot (fast, 1.32 V, 105 C, best-case passives). A dash marks a corner the row does not name. Every figure is from
-the signoff run of signoff/hood.toml named in section 15 unless the row says otherwise; cdm_core is a row of the
-clamp core's own configuration (signoff/hood_esd.toml), and header_drop_block and s0a_current of the header's
-(signoff/hood_header.toml), from the same CI run. In the run of signoff/hood.toml every bench simulates the clamp core
-and the header as their extracted layouts (capacitance only, their fingers merged), and the divider and the
-comparator (hood_div, hood_pgcmp) as their schematics with estimated wire loads; the column Source says which of
+The table below gives every row of the specification, and the project's own rows (the mode changes, sleep_tt, sleep,
+sleep_header, pg_restart_false, pg_trip_corners and pg_trip_sigma), with its figure at each of the four corners: tt
+(typical, 1.2 V, 27 C), ss_hot (slow, 1.08 V, 105 C, worst-case passives), ss_cold (slow, 1.08 V, 0 C, worst-case
+passives) and ff_hot (fast, 1.32 V, 105 C, best-case passives). A dash marks a corner the row does not name. Every
+figure is from the signoff run of signoff/hood.toml named in section 15 unless the row says otherwise; cdm_core is a
+row of the clamp core's own configuration (signoff/hood_esd.toml), and header_drop_block and s0a_current of the
+header's (signoff/hood_header.toml), from the same CI run. In the run of signoff/hood.toml every bench simulates the
+clamp core and the header as their extracted layouts (capacitance only, their fingers merged), and the divider and
+the comparator (hood_div, hood_pgcmp) as their schematics with estimated wire loads; the column Source says which of
 these a figure depends on.
 
 .. list-table::
@@ -159,24 +163,24 @@ these a figure depends on.
      - extracted core alone
    * - wake_clamp: current into the clamp core in a wake-up, mA
      - at most 1 mA
-     - 0.0172
-     - 0.0099
-     - 0.0129
-     - 0.0405
+     - 0.0166
+     - 0.0091
+     - 0.0121
+     - 0.0398
      - extracted core and header
    * - wake_pg: EN to PG, us
      - at most 5 us
      - 3.46
-     - 3.54
-     - 3.66
+     - 3.26
+     - 3.70
      - 3.18
      - extracted header and core, schematic power-good
    * - wake_ramp: rail 10 to 90%, us
      - 1.5 to 3.0 us
-     - 2.23
-     - 2.61
-     - 2.39
-     - 2.28
+     - 2.24
+     - 2.26
+     - 2.38
+     - 2.25
      - extracted header and core
    * - func_tt: failed checks of wake, load and sleep
      - 0
@@ -196,8 +200,29 @@ these a figure depends on.
      - -27 to 27 mV
      - -
      - -
-     - -3.83 to 7.28 mV
+     - -5.33 to 4.83 mV
      - -
+     - schematic power-good
+   * - pg_trip_corners (stretch): the same at the other corners
+     - -27 to 27 mV
+     - -4.61 to 5.70 mV
+     - -5.69 to 4.48 mV
+     - -
+     - -3.76 to 6.67 mV
+     - schematic power-good
+   * - pg_trip_sigma (stretch): standard deviation of the 40 samples
+     - at most 4.5 mV
+     - 2.30 mV
+     - not judged
+     - not judged
+     - not judged
+     - schematic power-good
+   * - pg_restart_false: PG_RAW over a tenth of the supply while PG_EN is low, or with the rail at 0.85 VDD
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - schematic power-good
    * - header_drop: 20 mA, every segment on
      - at most 30 mV
@@ -222,11 +247,25 @@ these a figure depends on.
      - extracted header alone
    * - iq: enabled, unloaded, logic on kit cells
      - at most 20 uA
-     - 8.85 uA
+     - 5.95 uA
      - -
      - -
      - -
      - extracted header and core, schematic power-good, synthesised logic
+   * - sleep_tt: the whole macro asleep, uA
+     - at most 0.5 uA
+     - 0.385
+     - -
+     - -
+     - -
+     - the same
+   * - sleep: the same at every corner, uA
+     - at most 10 uA
+     - 0.385
+     - 1.034
+     - 0.275
+     - 9.722
+     - the same
    * - sleep_header: the header's share of the sleep current, uA
      - at most 8 uA
      - 0.049
@@ -243,10 +282,10 @@ these a figure depends on.
      - extracted core
    * - model_wake: model against transistors, %
      - at most 10%
-     - 0.055
-     - 0.385
-     - 0.092
-     - 1.553
+     - 0.168
+     - 1.365
+     - 0.128
+     - 1.978
      - model against extracted header and core
    * - seq_bench: failed checks of the sequencer's bench
      - 0
@@ -271,14 +310,14 @@ these a figure depends on.
      - routed layout
    * - seq_setup_slow, seq_hold_slow: slack at the flow's slow corner
      - at least 0 ns
-     - 9.344, 0.318 ns
+     - 9.311, 0.325 ns
      - -
      - -
      - -
      - routed layout, extracted
    * - seq_setup_fast, seq_hold_fast: slack at the flow's fast corner
      - at least 0 ns
-     - 9.739, 0.093 ns
+     - 9.726, 0.095 ns
      - -
      - -
      - -
@@ -294,8 +333,11 @@ these a figure depends on.
 The flow's slacks are at its own slow corner (slow Liberty, 1.08 V, 125 C, maximum RC) and fast corner (fast
 Liberty, 1.32 V, -40 C, minimum RC), each with a 5% derate, and are listed under tt because the flow runs once. The
 design gives the header 20 mV of the row's 30 mV: its devices take 16.8 mV at ss_hot (extracted), which leaves its
-metal from the VDD pin to the VDDG pin some 3 mV (section 14). Beside the rows, the benches print these figures at
-each corner, from the same run of signoff/hood.toml: the table below gives them.
+metal from the VDD pin to the VDDG pin some 3 mV (section 14). pg_trip_sigma's reason asks for every corner, but a
+row with mismatch samples and no corners of its own runs at the typical corner alone, and this run judged it at tt
+only; the standard deviations of the other corners' samples (pg_trip and pg_trip_corners, same run) are 2.31 mV at
+ss_hot, 2.29 mV at ss_cold and 2.31 mV at ff_hot (section 7), figures that no row judged. Beside the rows, the
+benches print these figures at each corner, from the same run of signoff/hood.toml: the table below gives them.
 
 .. list-table::
    :header-rows: 1
@@ -307,44 +349,54 @@ each corner, from the same run of signoff/hood.toml: the table below gives them.
      - ss_cold
      - ff_hot
    * - wake lag_max_mv: rail less N_RC
-     - 154.2
-     - 120.2
-     - 172.0
-     - 103.3
+     - 152.2
+     - 86.3
+     - 171.9
+     - 99.2
    * - wake vng_peak_mv: clamp gate
-     - 68.5
-     - 1.7
-     - 108.9
-     - 2.0
+     - 58.1
+     - 0.38
+     - 108.0
+     - 1.57
    * - wake vstep_s1_mv: rail step at S1
-     - 79.2
-     - 75.4
-     - 74.8
-     - 90.5
+     - 76.4
+     - 69.0
+     - 70.0
+     - 86.1
    * - wake drop_load_mv: 20 mA in ON
      - 12.0
      - 16.8
      - 14.0
      - 11.4
    * - wake v_rail_en: idle rail when EN rises, mV
-     - 12.4
-     - 188.6
-     - 0.77
-     - 211.7
+     - 31.3
+     - 473.5
+     - 2.76
+     - 250.0
    * - wake iclamp_sleep_ua: clamp core's pin, peak as EN falls
      - 396
      - 173
      - 208
-     - 562
+     - 561
    * - wake vng_sleep_mv: clamp gate, peak as EN falls
      - 1.23
-     - 0.99
+     - 0.98
      - 0.75
      - 2.11
+   * - pg_on t_pg_on_ns: PG_EN rising to PG_RAW high, rail at 0.95 VDD
+     - 57.9
+     - 71.1
+     - 82.8
+     - 39.6
+   * - pg_on i_off_na: comparator asleep, nA
+     - 0.45
+     - 1.61
+     - 0.038
+     - 21.1
    * - cdm vdd_peak_v: floating VDD
      - 1.169
      - 1.439
-     - 1.232
+     - 1.233
      - 1.230
    * - tlp vrail_110ns_v
      - 1.196
@@ -358,7 +410,8 @@ each corner, from the same run of signoff/hood.toml: the table below gives them.
      - 111.9
 
 At ss_hot and ff_hot the header's off-state leakage holds the idle rail above 10% of the supply when EN rises
-(v_rail_en), so the ramp there is timed from EN.
+(v_rail_en), so the ramp there is timed from EN. At ss_hot the idle rail now stands at 0.47 V, since the larger
+divider of the reworked power-good block loads it less, and the wake-up starts from there.
 
 4.1. Quiescent and sleep current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -367,11 +420,9 @@ The iq bench (benches/iq/run.tcl) wakes the macro and measures it enabled and un
 by side and added: the analog core woken by the sequencer in d_cosim (iq_core_ua), and the synthesised sequencer on
 the kit's cells, woken alone and loaded by the core's input buffers (iq_logic_ua). The sleep bench
 (benches/sleep.sp) holds the whole macro asleep, EN low and RST_N high with the clock running, its logic synthesised
-on the kit's cells, and the rail held at 0 V by a source that takes the header's off-state current. Both use the
-extracted header and core and the power-good block's schematic. The table below gives their figures in uA: the sleep
-figures and iq at tt are from the CI run of section 15, and iq at the other corners from
-`signoff sim signoff/hood.toml iq --corner ff_hot,ss_hot,ss_cold`, outside CI, at commit c5db07e, whose circuits
-and iq bench this tree keeps.
+on the kit's cells on a supply of its own, the power-good block on another, and the rail held at 0 V by a source that
+takes the header's off-state current. Both use the extracted header and core and the power-good block's schematic.
+The table below gives their figures in uA, from the CI run of section 15.
 
 .. list-table::
    :header-rows: 1
@@ -383,74 +434,85 @@ and iq bench this tree keeps.
      - ss_cold
      - ff_hot
    * - iq_ua: enabled, unloaded, in ON (row iq at tt)
-     - 8.854
-     - 7.44
-     - 6.76
-     - 35.2
+     - 5.950
+     - not run
+     - not run
+     - not run
    * - iq_core_ua: analog core
-     - 6.600
-     - 5.44
-     - 4.79
-     - 30.6
+     - 2.620
+     - not run
+     - not run
+     - not run
    * - iq_logic_ua: sequencer on kit cells
-     - 2.254
-     - 2.00
-     - 1.96
-     - 4.57
-   * - sleep_ua: whole macro asleep
-     - 4.668
-     - 4.585
-     - 3.725
-     - 14.98
+     - 3.331
+     - not run
+     - not run
+     - not run
+   * - sleep_ua: whole macro asleep (rows sleep_tt and sleep)
+     - 0.385
+     - 1.034
+     - 0.275
+     - 9.722
    * - sleep_logic_ua: sequencer on kit cells
-     - 2.238
-     - 1.986
-     - 1.951
-     - 4.305
-   * - sleep_core_ua: analog core, header included
-     - 2.430
-     - 2.599
-     - 1.774
-     - 10.68
+     - 0.327
+     - 0.308
+     - 0.271
+     - 2.138
+   * - sleep_core_ua: analog core, header and power-good block included
+     - 0.059
+     - 0.726
+     - 0.0033
+     - 7.584
    * - sleep_header_ua: header into the rail (row sleep_header)
      - 0.049
      - 0.706
      - 0.0021
      - 7.136
+   * - sleep_pg_ua: power-good block, in nA
+     - 0.46
+     - 1.58
+     - 0.053
+     - 21.1
 
-The iq row names tt alone, where the macro draws 8.85 uA against 20 uA. At ff_hot it draws 35.2 uA, over those
-20 uA, which the specification does not apply there; the clamp's own 19 uA of leakage (clamp_leak) is most of it.
+The iq row names tt alone, where the macro draws 5.95 uA against 20 uA: the core 2.62 uA and the logic 3.33 uA. The
+logic draws 1.1 uA more in ON than before the rework, since the wake gate now drives the synchronisers' and the state
+clock gate's clock pins from VDD (section 12). The iq bench was not rerun at ss_hot, ss_cold and ff_hot on this
+power-good block: its last run there, on the earlier block at commit c5db07e, read 7.44, 6.76 and 35.2 uA, which no
+longer describe the macro. At ff_hot the clamp's own leakage alone is 19.0 uA in this run (clamp_leak); the 20 uA of
+the row is not applied there.
 
-The header's share of the sleep current meets its row, at most 8 uA, at every corner: 7.14 uA at ff_hot. The whole
-sleep figure has goals of 0.5 uA at tt and 10 uA at ff_hot, which are not rows of the specification, and it does not
-meet them: 4.67 uA at tt and 14.98 uA at ff_hot. The comparator and its bias (about 2.4 uA at tt) and the
-free-running side of the logic (2.24 uA at tt) draw while the lane sleeps, since neither is put to sleep yet.
+Both sleep goals are rows now, and both are met: 0.385 uA against 0.5 uA at tt (sleep_tt), and 9.72 uA at worst
+against 10 uA (sleep, at ff_hot), which keeps 0.28 uA of margin. At ff_hot the header's 7.14 uA is most of it; the
+header meets its own row, at most 8 uA, at every corner. While the lane sleeps pg_en is low, so the comparator
+draws 0.46 nA at tt and 21 nA at ff_hot, and the divider hangs from the rail alone; the wake gate holds the logic's
+clock low, and of the logic's 0.33 uA at tt, 0.31 uA is the wake gate's own clock input (design notes, section 4).
 
 5. The current-bounded wake-up
 -------------------------------
 
 A normal wake-up looks like an ESD edge to the clamp's detector, and the detector is least able to hold the clamp off
-while the rail is low, where the ramp is steepest and the trigger inverter is subthreshold. The ramp therefore starts
-on S0a alone, whose rppd ballast passes at most 0.8 mA into a grounded rail at every corner (row s0a_current on the
+while the rail is low, where the ramp is steepest and the trigger inverter is subthreshold. The ramp therefore starts on
+S0a alone, whose rppd ballast passes at most 0.8 mA into a grounded rail at every corner (row s0a_current on the
 extracted header: 0.46 to 0.71 mA); should the clamp turn on, the rail falls, the detector's lag reverses and the
 inverter pulls the clamp's gate back, so the clamp can divert at most what S0a supplies. S0b joins 25 cycles (1 us)
-later, once the rail is past about 0.5 V, and the main segments wait until pg_raw has held for 4 cycles, so a shorted
-or loaded rail never meets the 7.86 mm of main header. Each main segment turns on through a weak 2/2 um pull-down of
-its gate, a 72 ns edge at tt (the model bench's fit), so the rail steps by 75 to 91 mV at S1 over the four corners
-(vstep_s1_mv). A 90 um last stage turns a segment off within about a nanosecond, 0.30 ns to the start of the edge
-and 0.34 ns for it at tt (the same fit), so that a fault takes the header off the rail at once.
+later, once the rail is past about 0.5 V, and the main segments wait until pg_raw, from the comparator that pg_en
+switches on with S0a, has held for 4 cycles, so a shorted or loaded rail never meets the 7.86 mm of main header. Each
+main segment turns on through a weak 2/2 um pull-down of its gate, a 72 ns edge at tt (the model bench's fit), so the
+rail steps by 69 to 86 mV at S1 over the four corners (vstep_s1_mv). A 90 um last stage turns a segment off within about
+a nanosecond, 0.30 ns to the start of the edge and 0.34 ns for it at tt (the same fit), so that a fault takes the header
+off the rail at once.
 
-The curves below are the wake bench at tt (wake.png, drawn by `make plots` on the extracted header and core): the
-rail, EN and PG above, and the current into the clamp core's pin VDDG_ESD below. The row wake_clamp takes the peak
-of that current from EN to the load. During the ramp it is the detector's charging current and the displacement
-current of the core's capacitance, a few uA, with steps as S0b and the main segments switch; its peak, 17.2 uA at
-tt, comes some 20 ns after S1 turns on (the CI run). At sleep (7.5 us) the header's fast turn-off lifts its gates in
-a fraction of a nanosecond, and their overlap capacitance kicks the rail 7 to 12 mV over the supply, where it then
-floats on the decap and leaks down (the wake runs' waves). The clamp core's pin carries that edge as displacement
-current, for about 0.1 ns: 173 to 562 uA over the corners, 396 uA at tt and the most at ff_hot (iclamp_sleep_ua),
-while the clamp's gate peaks at only 0.75 to 2.1 mV (vng_sleep_mv), so the clamp stays off. No row measures the
-sleep edge, since wake_clamp ends at the load; it is given here as a figure. A slower turn-off would cut it, at the
-cost of the fault's response.
+The curves below are the wake bench at tt (wake.png, drawn by `make plots` on the extracted header and core, on the
+earlier power-good block, and not redrawn since its rework): the rail, EN and PG above, and the current into the clamp
+core's pin VDDG_ESD below. The row wake_clamp takes the peak of that current from EN to the load. During the ramp it is
+the detector's charging current and the displacement current of the core's capacitance, a few uA, with steps as S0b and
+the main segments switch; its peak, 16.6 uA at tt, comes some 20 ns after S1 turns on (the CI run). At sleep (7.5 us)
+the header's fast turn-off lifts its gates in a fraction of a nanosecond, and their overlap capacitance kicks the rail 7
+to 12 mV over the supply, where it then floats on the decap and leaks down (the wake runs' waves). The clamp core's pin
+carries that edge as displacement current, for about 0.1 ns: 173 to 561 uA over the corners, 396 uA at tt and the most
+at ff_hot (iclamp_sleep_ua), while the clamp's gate peaks at only 0.75 to 2.1 mV (vng_sleep_mv), so the clamp stays off.
+No row measures the sleep edge, since wake_clamp ends at the load; it is given here as a figure. A slower turn-off would
+cut it, at the cost of the fault's response.
 
 .. image:: wake.png
    :alt: Sequenced wake-up at tt: rail, EN and PG, and the current into the clamp core
@@ -458,12 +520,12 @@ cost of the fault's response.
 6. The clamp under stress
 -------------------------
 
-In both stress benches the lane is unpowered, the sequencer is in reset and VDD floats on 10 pF, so the pulse finds
-no path through an ideal supply. The CDM-like pulse is 100 V through 50 ohm (2 A), 200 ps rise, 5 ns; the TLP-like
-pulse is 1.33 A with a 10 ns rise for 100 ns. The curves below (cdm.png, tlp.png) are these benches at tt and at
-ss_hot, the worst corner, drawn by `make plots` on the extracted clamp core and header. The detector holds N_G up
-with the rail for the whole pulse, and the clamp carries 1.97 A (CDM) and 1.31 A (TLP) with its gate near its drain,
-at 1.4 to 1.65 V.
+In both stress benches the lane is unpowered, the sequencer is in reset and VDD floats on 10 pF, so the pulse finds no
+path through an ideal supply. The CDM-like pulse is 100 V through 50 ohm (2 A), 200 ps rise, 5 ns; the TLP-like pulse is
+1.33 A with a 10 ns rise for 100 ns. The curves below (cdm.png, tlp.png) are these benches at tt and at ss_hot, the
+worst corner, drawn by `make plots` on the extracted clamp core and header (on the earlier power-good block, not redrawn
+since). The detector holds N_G up with the rail for the whole pulse, and the clamp carries 1.97 A (CDM) and 1.31 A (TLP)
+with its gate near its drain, at 1.4 to 1.65 V.
 
 .. image:: cdm.png
    :alt: Decap voltage and clamp current under the 2 A CDM-like pulse, tt and ss_hot
@@ -480,29 +542,110 @@ temperature. The core alone gives the same peaks as the macro, within 0.2 mV: 1.
 7. Power-good comparator
 ------------------------
 
-The comparator trips when the divided rail crosses VREF. Its offset is untrimmed, and the row holds the trip to
-within 27 mV of 0.9 VDD over 40 mismatch samples at ss_cold, the corner with the least headroom. The histogram below
-(trip.png) is from those samples, drawn by `make plots` from its own run of the trip bench; the same seeds give the
-same samples as the signoff run of section 15. Over the 40 samples the trip error runs from -3.83 to +7.28 mV, with
-a mean of 1.70 mV and a standard deviation of 2.60 mV, so the worst sample keeps 19.7 mV of the 27 mV window.
-Without mismatch the error is 2.56 mV at tt. The comparator's delay on the slow ramp of the trip bench is 118 to
-128 ns at ss_cold; on the wake-up's slope at the trip it is 95 ns (ff_hot) to 129 ns (ss_hot), from the model
-bench's run of the comparator. The trip bench holds the divider and the comparator alone, as their schematics.
+The power-good block hood_pg (spice/hood_pg.spice) holds the divider and the comparator; hood_core drives its PG_EN
+from the sequencer's pg_en through a kit buffer (sg13g2_buf_1). The divider (hood_div) is five equal rppd units of
+about 248 kohm, 1.22 Mohm, with TAP three units up (k = 3/5); it hangs from the rail alone, so it draws nothing while
+the lane sleeps. The comparator (hood_pgcmp) is a 5-T OTA, an NMOS input pair under a PMOS mirror, whose tail,
+0.77 uA at tt, is mirrored from a 2.78 Mohm rppd bias resistor; a second gain stage, a 1.5/1 um PMOS against a sink
+mirrored from the bias, and two inverters drive PG_RAW (design notes, section 2, and the notes beside each device in
+xschem/hood_pgcmp.sch). PG_EN low opens the bias switch MS, three quarters of the way down the bias resistor, and
+holds the bias node low, so the tail and the sink are off, the OTA's output high and the second stage's output low:
+PG_RAW is driven low whatever TAP is. The switch sits there so that the upper part of the resistor, held at VDD
+while asleep, lifts the bias node near its operating point at once on enable; at the foot of the resistor it made
+PG_RAW pulse high on enable with the rail under the trip (the planted fault pg_switch_at_foot, section 15).
 
-.. image:: trip.png
-   :alt: Histogram of the power-good trip error over 40 mismatch samples at ss_cold
+The trip is untrimmed. Row pg_trip holds it to within 27 mV of 0.9 VDD over 40 mismatch samples at ss_cold, the
+corner with the least headroom, and the stretch rows pg_trip_corners and pg_trip_sigma run the same 40 samples at the
+other corners and bound their standard deviation to 4.5 mV, so that six of it stay inside 27 mV (judged at tt alone
+in this run, section 4). The restart bench pg_on (benches/pg_on.sp) holds the block asleep for 2 us and raises PG_EN
+with the rail at 0.95 VDD, then again at 0.85 VDD; row pg_restart_false counts PG_RAW over a tenth of the supply
+while PG_EN is low or with the rail at 0.85 VDD. The table below gives the comparator's figures at each corner, from
+the CI run of section 15, all on the block's schematic: the trip bench (benches/trip.sp, the divider and the
+comparator alone, 40 mismatch samples a corner), the pg_on bench, and the model bench's block runs (section 11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - trip less 0.9 VDD, mean of 40 samples, mV
+     - 0.83
+     - -0.27
+     - 0.11
+     - 1.62
+   * - its standard deviation, mV
+     - 2.30
+     - 2.31
+     - 2.29
+     - 2.31
+   * - least and greatest sample, mV
+     - -4.61, 5.70
+     - -5.69, 4.48
+     - -5.33, 4.83
+     - -3.76, 6.67
+   * - delay, rail stepped from 100 mV under the trip to 10 mV over it at TAP (trip), ns
+     - 191 to 203
+     - 221 to 233
+     - 221 to 238
+     - 164 to 171
+   * - delay on the wake-up's slope at the trip (model par_t_pg_rise), ns
+     - 155.6
+     - 180.2
+     - 184.6
+     - 130.6
+   * - fall, rail stepped to 50 mV under the trip (model par_t_pg_fall), ns
+     - 155.4
+     - 169.8
+     - 169.8
+     - 148.8
+   * - restart, PG_EN rising to PG_RAW high (pg_on t_pg_on_ns), ns
+     - 57.9
+     - 71.1
+     - 82.8
+     - 39.6
+   * - comparator asleep (pg_on i_off_na), nA
+     - 0.45
+     - 1.61
+     - 0.038
+     - 21.1
+   * - PG_RAW's highest asleep, and after PG_EN at 0.85 VDD (pg_on), uV
+     - 0.11, 29.7
+     - 0.35, 23.7
+     - 0.01, 24.4
+     - 13.6, 36.5
+   * - in ON, rail at VDD: divider (trip), uA
+     - 0.98
+     - 0.79
+     - 0.80
+     - 1.18
+   * - in ON, rail at VDD: comparator over the 40 samples (trip), uA
+     - 1.15 to 1.32
+     - 0.91 to 1.02
+     - 0.85 to 1.00
+     - 1.55 to 1.70
+
+Every sample of every corner lies within 6.7 mV of 0.9 VDD, so the worst keeps 20.3 mV of the 27 mV window, and six
+standard deviations about each corner's mean stay inside it. Most of the delay is the lag of TAP behind the rail,
+through the divider's own capacitance and the pair's gate-drain capacitance multiplied by the OTA's gain (design
+notes, section 2). In ON the divider and the comparator draw 2.13 to 2.30 uA at tt over the samples. Asleep the
+comparator draws 21 nA at most, at ff_hot, and PG_RAW stays within 14 uV of VSS. `make plots` was not run after the
+rework, so no histogram of these samples is given.
 
 8. Detector time constant and lag window
 ----------------------------------------
 
-The detector's rhigh and the ballasts' rppd move apart over the corners against a fixed decap, so the detector does
-not track the ramp, and HOOD claims no tracking: the lag of N_RC behind the rail is budgeted at each corner instead.
-The table below gives, at each corner, the detector's time constant from the model bench's block run of hood_rcdet,
-the trigger inverter's switching point, the largest lag during the wake-up and the clamp gate's peak in it, from
-the wake runs. The time constant is the fit τ_d = τ_0 + τ_1·V of the detector's lag on a 0.6 V/us ramp of the
-extracted core, which grows with the rail as the inverter's input capacitance does. The lag window is the PMOS's
-threshold less the largest lag: the trigger inverter stays subthreshold while it is positive, and the design's budget
-asks 0.2 V of it at every corner.
+The detector's rhigh and the ballasts' rppd move apart over the corners against a fixed decap, so the detector does not
+track the ramp, and HOOD claims no tracking: the lag of N_RC behind the rail is budgeted at each corner instead. The
+table below gives, at each corner, the detector's time constant from the model bench's block run of hood_rcdet, the
+trigger inverter's switching point, the largest lag during the wake-up and the clamp gate's peak in it, from the wake
+runs, all from the CI run of section 15. The time constant is the fit τ_d = τ_0 + τ_1·V of the detector's lag on a
+0.6 V/us ramp of the extracted core, which grows with the rail as the inverter's input capacitance does. The lag window
+is the PMOS's threshold less the largest lag: the trigger inverter stays subthreshold while it is positive, and the
+design's budget asks 0.2 V of it at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -534,39 +677,40 @@ asks 0.2 V of it at every corner.
      - 574
      - 301
    * - largest lag in the wake-up, mV
-     - 154
-     - 120
+     - 152
+     - 86
      - 172
-     - 103
+     - 99
    * - lag window: threshold less largest lag, mV
-     - 291
-     - 327
+     - 293
+     - 361
      - 402
-     - 198
+     - 202
    * - clamp gate's peak in the wake-up, mV
-     - 68.5
-     - 1.7
-     - 108.9
-     - 2.0
+     - 58.1
+     - 0.38
+     - 108.0
+     - 1.57
    * - current into the clamp core, peak in the wake-up, mA
-     - 0.0172
-     - 0.0099
-     - 0.0129
-     - 0.0405
+     - 0.0166
+     - 0.0091
+     - 0.0121
+     - 0.0398
 
 From ff_hot to ss_cold the time constant spans 0.60 to 1.40 times its typical value, against the ballasts' ±10%:
-2.3 : 1, as the design review foresaw. ff_hot binds, with the shortest detector but the lowest PMOS threshold, and its
-window, 198 mV, is 2 mV short of the budget's 0.2 V; the budget is no row of the specification, and there the clamp's
-gate peaks at only 2.0 mV. ss_cold lifts N_G the most, to 109 mV, where the clamp, at 0 C with its highest threshold,
-still draws next to nothing: the current into the core's pin is about 3 uA at the gate's peak, and its largest,
-13 uA, comes at S1's step (the wake run's wave).
+2.3 : 1, as the design review foresaw. ff_hot binds, with the shortest detector but the lowest PMOS threshold: its
+window, 301.3 less 99.2 mV, is 202 mV, inside the budget's 0.2 V by 2 mV; the budget is no row of the specification, and
+there the clamp's gate peaks at only 1.6 mV. At ss_hot the wake-up starts from the 0.47 V idle rail, and its largest lag
+is the least of the four. ss_cold lifts N_G the most, to 108 mV, where the clamp, at 0 C with its highest threshold,
+still draws next to nothing: the current into the core's pin is about 2 uA at the gate's peak, and its largest, 12 uA,
+comes at S1's step (the wake run's wave).
 
 9. Mode changes
 ---------------
 
 Each mode change of the whole macro runs at tt with the sequencer acting, as a row of signoff/hood.toml that counts
-its failed checks, on the extracted header and core. The table below gives each case's figures; every row has 0
-failures.
+its failed checks, on the extracted header and core and the power-good block's schematic. The table below gives
+each case's figures, from the CI run of section 15; every row has 0 failures.
 
 .. list-table::
    :header-rows: 1
@@ -577,42 +721,43 @@ failures.
      - Figures
    * - mode_short
      - rail shorted by 0.1 ohm from before EN
-     - TIMEOUT 10.10 us after EN; supply 1.57 mA (averaged over 10 ns) against the trickle's 1.68 mA bound,
+     - TIMEOUT 10.10 us after EN; supply 1.56 mA (averaged over 10 ns) against the trickle's 1.68 mA bound,
        2.10 mA raw peak; S1 to S3 never on
    * - mode_load_ramp
      - 20 mA load from mid-ramp
      - rail held at 87 mV, S1 never on, TIMEOUT at 10.10 us; clamp core 0.010 mA
    * - mode_overload
      - 200 mA in ON
-     - rail 1.0607 V, 19.4 mV under 0.9 VDD, inside the trip window; FAULT 462 ns after the load (370 ns after
-       pg_raw falls); header 212 mA at peak, over 0.1 A for 459 ns, 90 nC
+     - rail 1.0607 V, 19.3 mV under 0.9 VDD, inside the trip window; pg_raw falls 246 ns after the load, FAULT
+       622 ns after it (376 ns after pg_raw falls); header 212 mA at peak, over 0.1 A for 619 ns, 121 nC
    * - mode_short_on
      - 0.1 ohm short in ON
-     - FAULT 382 ns after the short (354 ns after pg_raw falls); header 5.07 A at peak for about 2 ps, as the
-       bench's ideal switch closes, then at most 1.06 A (the wave from a rerun of the deck outside CI, design
-       notes, section 9); over 0.1 A for 379 ns, 234 nC
+     - pg_raw falls 51 ns after the short, FAULT 422 ns after it (370 ns after pg_raw falls); header 3.82 A at
+       peak as the bench's ideal switch closes, then about 1 A (1.06 A at most in a rerun of the deck outside CI
+       on the earlier power-good block, design notes, section 9); over 0.1 A for 419 ns, 257 nC
    * - mode_rewake
      - EN low in mid-ramp, high again 1 us later
-     - rail 0.757 V at the second EN; PG 2.72 us after it; clamp core 0.016 mA
+     - rail 0.766 V at the second EN; PG 2.72 us after it; clamp core 0.016 mA
    * - mode_powerup
      - VDD from 0 in 1 us and in 20 ns, RST_N and EN low
-     - rail 6.5 and 6.5 mV; logic outputs under 0.19 and 0.31 V while VDD rises; header gates trail VDD by 175
+     - rail 6.6 and 6.5 mV; logic outputs under 0.19 and 0.31 V while VDD rises; header gates trail VDD by 175
        and 269 mV; clamp core 1.1 and 82 uA at peak
 
-A 200 mA overload in ON leaves the rail 19.4 mV under 0.9 VDD at tt, inside the specification's 27 mV trip window,
+A 200 mA overload in ON leaves the rail 19.3 mV under 0.9 VDD at tt, inside the specification's 27 mV trip window,
 so whether the macro faults depends on the comparator's offset: at tt it faults. The bench takes either outcome
 inside the window as right, and no row asks for an over-current trip.
 
 10. Crossings
 -------------
 
-Each block's shortest bench was run once at the six crossings of the specification's ranges by `make crossings`,
-outside CI, with the clamp core and the header as their extracted layouts and the power-good block as its schematic;
-doc/crossings.rst holds every figure. The crossings are: slow devices at 1.08 V and 0 C with worst-case passives
-(x_ss_cold_lo); fast devices at 1.08 V and 105 C with best-case passives (x_ff_hot_lo); fast devices with worst-case
-passives at 1.32 V, 105 C and 0 C (x_ff_wcs_hot, x_ff_wcs_cold); slow devices with best-case passives at 1.08 V,
-105 C and 0 C (x_ss_bcs_hot, x_ss_bcs_cold). The table below gives the worst of each row over them; every row was met
-at every crossing.
+Each block's shortest bench was run once at the six crossings of the specification's ranges by `make crossings`, outside
+CI, with the clamp core and the header as their extracted layouts and the power-good block as its schematic;
+doc/crossings.rst holds every figure. It was run on the earlier power-good block and not rerun since the block's rework,
+so its figures are those of the earlier divider and comparator. The crossings are: slow devices at 1.08 V and 0 C with
+worst-case passives (x_ss_cold_lo); fast devices at 1.08 V and 105 C with best-case passives (x_ff_hot_lo); fast devices
+with worst-case passives at 1.32 V, 105 C and 0 C (x_ff_wcs_hot, x_ff_wcs_cold); slow devices with best-case passives at
+1.08 V, 105 C and 0 C (x_ss_bcs_hot, x_ss_bcs_cold). The table below gives the worst of each row over them; every row
+was met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -668,15 +813,17 @@ ballast and switch, a main segment's on-resistance and saturation), less the div
 load's currents; the header's off-state leakage sets the idle rail; the detector is a first-order lag whose time
 constant rises with the rail; the trigger inverter and the clamp are EKV transistors, and the clamp gate's node has
 its own capacitance, coupled to the rail and to the detector; the comparator trips at the divider's ratio times the
-rail, less its offset, after its delay. The model takes its power-good timing through the same sequencer RTL.
+rail, less its offset, after its delay, and reads low while PG_EN is low and until T_CMP_ON after it rises, the
+comparator's restart. The model takes its power-good timing through the same sequencer RTL, which drives PG_EN.
 
 Its parameters come from block runs that the command bench model (benches/model/run.tcl) makes at the same corner
 on the same netlists as every other bench. The extracted header runs with one segment on and the others held off (S0a
 and S0b for the ballasts, S1 for a main segment's on-current and edges) and with every segment off, for its leakage
 and the rail's capacitance; each trickle segment's current is taken less the every-segment-off current at the same
 rail voltage, so the leakage of the segments held off beside it is counted once. The extracted clamp core runs with
-its terminals forced and on a ramp, and the divider and the comparator on a slow ramp and at the rail's slope at the
-trip. The bench then runs the model in Icarus and the whole macro's wake-up on transistors, and holds the model's
+its terminals forced and on a ramp, and the divider and the comparator on a slow ramp, at the rail's slope at the
+trip, stepped under the trip, and from PG_EN rising with the rail over the trip (benches/model/cmp_on.sp, for
+T_CMP_ON). The bench then runs the model in Icarus and the whole macro's wake-up on transistors, and holds the model's
 wake-up time, EN to pg_raw's first rise, to the transistors'. The table below gives the model's figures beside the
 transistors' at each corner (model / transistors), from the signoff run of section 15.
 
@@ -690,60 +837,63 @@ transistors' at each corner (model / transistors), from the signoff run of secti
      - ss_cold
      - ff_hot
    * - EN to pg_raw's first rise, us
-     - 2.648 / 2.649
-     - 2.742 / 2.752
-     - 2.864 / 2.867
-     - 2.360 / 2.397
+     - 2.662 / 2.667
+     - 2.405 / 2.438
+     - 2.905 / 2.909
+     - 2.341 / 2.388
    * - its error (model_wake), %
-     - 0.055
-     - 0.385
-     - 0.092
-     - 1.553
+     - 0.168
+     - 1.365
+     - 0.128
+     - 1.978
    * - rail 10 to 90%, us
-     - 2.229 / 2.228
-     - 2.603 / 2.612
-     - 2.392 / 2.391
-     - 2.246 / 2.282
+     - 2.244 / 2.240
+     - 2.229 / 2.259
+     - 2.384 / 2.384
+     - 2.202 / 2.248
    * - EN to PG, us
      - 3.458 / 3.459
-     - 3.538 / 3.539
-     - 3.658 / 3.659
-     - 3.178 / 3.179
+     - 3.218 / 3.259
+     - 3.698 / 3.699
+     - 3.138 / 3.179
    * - current into the clamp core, peak, mA
-     - 0.0122 / 0.0172
-     - 0.0082 / 0.0099
-     - 0.0104 / 0.0129
-     - 0.0354 / 0.0405
+     - 0.0118 / 0.0166
+     - 0.0077 / 0.0091
+     - 0.0098 / 0.0121
+     - 0.0353 / 0.0398
    * - largest detector lag, mV
-     - 150 / 154
-     - 116 / 120
+     - 148 / 152
+     - 87 / 86
      - 168 / 172
-     - 92 / 103
+     - 91 / 99
    * - clamp gate's peak, mV
-     - 75.1 / 68.5
-     - 1.6 / 1.7
-     - 119.8 / 108.9
-     - 1.4 / 2.0
+     - 61.5 / 58.1
+     - 0.33 / 0.38
+     - 118.8 / 108.0
+     - 1.1 / 1.6
    * - rail step at S1, mV
-     - 79.2 / 79.2
-     - 74.7 / 75.4
-     - 74.9 / 74.8
-     - 86.8 / 90.5
+     - 76.3 / 76.4
+     - 69.8 / 69.0
+     - 70.1 / 70.0
+     - 85.7 / 86.1
    * - drop at 20 mA in ON, mV
      - 12.07 / 12.05
-     - 16.97 / 16.83
+     - 16.97 / 16.82
      - 14.05 / 13.98
      - 11.41 / 11.41
    * - idle rail when EN rises, mV
-     - 12.7 / 12.4
-     - 196.4 / 188.6
-     - 0.72 / 0.77
-     - 269 / 212
+     - 34.3 / 31.3
+     - 493 / 473
+     - 2.59 / 2.76
+     - 318 / 250
 
-The fit of each ballast is within 0.12% at every corner. ff_hot has the largest error, 1.55%: there the idle rail is
-the balance of two exponential leakages, the header's and the clamp's, and the model's stands at 269 mV against
-212 mV on transistors, so its wake-up runs 37 ns ahead. The bench takes 55 to 68 s a corner, most of it the
-transistors' wake-up.
+The fit of each ballast is within 0.12% at every corner. ff_hot has the largest error, 1.98%: there the idle rail is
+the balance of two exponential leakages, the header's and the clamp's, and the model's stands at 318 mV against
+250 mV on transistors, so its wake-up runs 47 ns ahead. ss_hot follows, 1.37%, where the model's idle rail stands
+at 493 against 473 mV and its wake-up runs 33 ns ahead. The comparator's fitted delays, par_t_pg_rise and
+par_t_pg_fall, are in the table of section 7; its fitted restart, par_t_cmp_on, is 57.8, 71.1, 82.8 and 39.6 ns at
+tt, ss_hot, ss_cold and ff_hot, within 0.03 ns of pg_on's t_pg_on_ns (all on the comparator's schematic). The bench
+takes 56 to 73 s a corner, most of it the transistors' wake-up.
 
 The compared time is EN to pg_raw, not EN to PG, since EN to PG adds the sequencer's fixed counts, which would agree
 whatever the analog parameters. The model does not hold where the rail goes below VSS: it has no junction to VSS, so
@@ -752,17 +902,24 @@ an ideal current load left on with every segment off drives its rail negative.
 12. Sequencer
 -------------
 
-The sequencer (rtl/hood_seq.sv) takes EN, RST_N and pg_raw through two-flop synchronisers on the free-running clock;
-EN low or RST_N low clears every output at once, with no clock edge, and the clear is released through the
-synchroniser. Its state, filter and output flops sit behind the kit's clock gate, which shuts in ON while pg_raw is
-high and opens on the first low sample, so the logic draws 2.25 uA idle in ON (iq, tt). Asleep it draws 2.24 uA at
-tt (sleep), since the synchronisers still run on the free-running clock.
+The sequencer (rtl/hood_seq.sv) takes EN, RST_N and pg_raw through two-flop synchronisers; EN low or RST_N low
+clears every output at once, with no clock edge, and the clear is released through the synchroniser. Its ninth
+output, pg_en, is a flop on the gated clock that rises with S0a and stays high in every state that reads pg_raw,
+FAULT included, until EN falls or RST_N is low; it switches the comparator's bias (section 7). The synchronisers run
+on the wake gate, a kit clock gate (sg13g2_lgcp_1) on CLK whose GATE is EN and RST_N: its latch takes EN with no flop
+between, so its clock carries whole high phases only, its first rise is CLK's first rise after EN, and S0a still
+comes on the third clock edge after EN. While the lane sleeps it holds that clock low, so the run flops, the pg_raw
+synchroniser and the state's clock gate stop. The state, filter and output flops sit behind that second clock gate,
+which shuts in ON while pg_raw is high and opens on the first low sample. The logic draws 3.33 uA idle in ON (iq,
+tt), since the wake gate drives the synchronisers' and the state gate's clock pins from VDD, and 0.327 uA asleep at
+tt and 2.14 uA at ff_hot (sleep).
 
 Two command benches of signoff/hood.toml judge it once, at tt. seqtb runs a self-checking SystemVerilog bench
 (tb/hood_seq_tb.sv) around the RTL and the real-number model of section 11, and a reset test (tb/hood_seq_reset_tb.sv)
-of the synthesised netlist on the kit's cell models in Icarus. flow runs the sequencer through the kit's stock
-OpenROAD flow (flow/hood_seq_flow.tcl) with the slow and fast corners and a 5% derate, routed, and times the routed
-layout with its extracted parasitics, one corner a session. The table below gives their figures.
+of the synthesised netlist on the kit's cell models in Icarus. flow runs the sequencer through the kit's stock OpenROAD
+flow (flow/hood_seq_flow.tcl) with the slow and fast corners and a 5% derate, routed, and times the routed layout with
+its extracted parasitics, one corner an OpenROAD run. The table below gives their figures, from the CI run of
+section 15.
 
 .. list-table::
    :header-rows: 1
@@ -771,36 +928,44 @@ layout with its extracted parasitics, one corner a session. The table below give
    * - Figure
      - Value
      - Limit
-   * - seqtb failures: 17 cases, 6 on the model and 11 with pg_raw driven
+   * - seqtb failures: 23 cases, 7 on the model and 16 with pg_raw driven
      - 0
      - 0 (seq_bench)
-   * - seqtb unknown_outputs: 4 reset runs, 1392 checks (28 outputs unknown at power-up, as expected)
+   * - seqtb unknown_outputs: 5 reset runs, 1850 checks (40 outputs unknown at power-up, as expected)
      - 0
      - 0 (seq_reset)
    * - flow route_violations
      - 0
      - 0 (seq_route)
    * - flow setup and hold slack, slow corner, ns
-     - 9.344 and 0.318
+     - 9.311 and 0.325
      - at least 0
    * - flow setup and hold slack, fast corner, ns
-     - 9.739 and 0.093
+     - 9.726 and 0.095
      - at least 0
    * - layout: die, cells (fill aside)
-     - 113.5 x 113.5 um, 185 cells: 25 flops, 1 clock gate, 14 clock buffers
+     - 114.7 x 114.7 um, 190 cells: 26 flops, 2 clock gates, 14 clock buffers
      - -
 
-The setup slack is that of the 10 ns bound on the asynchronous inputs' paths to their synchronisers; the worst
-clocked path has 18.8 ns. The hold slack at the fast corner is the outputs' hold against their registers. The clock
-gate's enable is timed by the kit cell's own setup and hold arcs, and the falling-edge synchroniser on the inverted
-clock. The flow's LEF, GDS and database stay in the build folder (build/flow by `make flow`); the flow's own LVS is
-not run, since it fails as installed.
+The setup slack is that of the 10 ns bound on the asynchronous inputs' paths to their synchronisers; the wake gate's
+enable, timed against CLK by the kit cell's own setup arc within that bound, has 9.40 ns at the slow corner, and the
+flow's timing runs stop if no timed path reaches it. The worst clocked path has 17.4 ns at the slow corner and
+18.9 ns at the fast. The hold slack at each corner is the outputs' hold against their registers, pg_en's the least.
+The state gate's enable is timed by the kit cell's own setup and hold arcs, and the falling-edge synchroniser on the
+inverted clock. The flow's LEF, GDS and database stay in the build folder (build/flow by `make flow`); the flow's own
+LVS is not run, since it fails as installed.
+
+seqtb runs the model at its typical defaults, and those (model/hood_rnm.sv) were not refitted after the power-good
+rework: its comparator keeps the earlier block's divider, offset and delays, and a restart of 200 ns where the fit
+gives 57.8 ns at tt (section 11). The model's cases, rewake_model among them, therefore time pg_raw on those
+defaults, not on the reworked comparator's fit.
 
 The bench's cases are these; each names what it checks when it fails:
 
 - wake_load_sleep: a wake-up on the model from an empty rail, 20 mA in ON, and EN low: S0a at EN, S0b 25 cycles on,
   S1 only on the 4th high sample of pg_raw, steps 5 cycles apart, PG, and every output off at once when EN falls.
-- en_after_idle: EN after 10 us idle, at four phases of the clock: S0a within 3 cycles.
+- en_after_idle: EN after 10 us idle, the synchronisers' clock stopped, at four phases of the clock: S0a on the 3rd
+  rising edge.
 - stopped_clock_en, stopped_clock_rst: the clock stopped in each state from OFF to FAULT, then EN or RST_N low: every
   output clears with no clock edge, TIMEOUT too.
 - timeout_clears: TIMEOUT at the deadline, held while pg_raw returns, cleared when EN falls.
@@ -815,7 +980,20 @@ The bench's cases are these; each names what it checks when it fails:
   sample, every segment off, TIMEOUT held until EN falls.
 - chatter_model, chatter_runs, chatter_random: pg_raw chattering around the trip, from the model and driven
   directly: S1 only after 4 consecutive high samples, FAULT only after 8 consecutive low ones.
-- At every check of every case, no output is unknown.
+- pg_en_states: pg_en in each state: low asleep and in OFF, high from S0a in every state to ON and in FAULT (by loss
+  and by the deadline), one rise a wake-up, cleared at once by EN or RST_N low.
+- en_toggle_states, rst_low_states: EN low for 4 cycles, or RST_N low for 11, in each state with the clock running:
+  every output and pg_en off at once, the run synchroniser clear and its clock stopped; then S0a within 3 cycles,
+  and PG.
+- wake_stopped_clock: asleep with the clock stopped low or high, in four orders of EN and the clock: EN with the
+  clock stopped moves nothing, and S0a comes with pg_en on the 3rd rising edge once both are there, then PG.
+- en_glitch_asleep: 160 EN pulses of 1 to 39 ns asleep at random phases from a fixed seed, with the clock running
+  and stopped low or high: no output nor pg_en ever rises, and the run synchroniser ends clear with its clock
+  stopped; a lasting EN then wakes normally.
+- rewake_model: on the model, EN low in ON with the rail still over the trip: pg_raw low at once with pg_en; EN high
+  again: pg_raw low until the comparator's restart after pg_en rises, then S1 and PG.
+- At every check of every case, no output is unknown. The reset test's fifth run has the clock stopped high from
+  power-up.
 
 13. Layout
 ----------
@@ -897,8 +1075,9 @@ Five limits apply to the figures in this datasheet.
   typical and 52 mohm with the kit's high values (38 and 67 mohm at 105 C), which adds 0.76 to 1.35 mV at 20 mA and
   105 C: the header would drop 17.6 to 18.2 mV at ss_hot, inside the 20 mV it is given.
 - The kit gives only DC current densities (11 years at 105 C) and none for a pulse. A rail short in ON passes the
-  header's current until FAULT, 234 nC over 379 ns in mode_short_on, whose 5.07 A peak lasts about 2 ps as the bench's
-  ideal switch closes, and then at most 1.06 A. At the 2 A that the design notes take for that current, the header's
+  header's current until FAULT, 257 nC over 419 ns in mode_short_on, whose 3.82 A peak comes as the bench's ideal
+  switch closes, and then about 1 A (1.06 A at most and the spike some 2 ps long in the rerun of section 9, on the
+  earlier power-good block). At the 2 A that the design notes take for that current, the header's
   TopMetal1 straps reach up to 18.1 mA/um and its TopMetal2 plates 31 mA/um, over the kit's DC figures of 15 and 16
   mA/um; at the 20 mA load every piece is under about 1% of its figure. The straps are kept as drawn.
 - Every offset is untrimmed. The comparator's trip, VREF's divider ratio and the detector's thresholds are as drawn;
@@ -911,14 +1090,14 @@ Every figure above names its source: the model, a schematic, or an extracted lay
 the clamp core and the header extracted and the power-good block as its schematic with estimated wire loads). They
 come from these runs:
 
-- CI on a clean clone at commit a95da79 (`bash .ci/run`, empty HOME). `make test` runs the project's rule script and
-  `signoff run` on the three configurations side by side.
+- CI on a clean clone at commit 13ca559 (`bash .ci/run`, empty HOME; 461 s on 8 cores). `make test` runs the
+  project's rule script and `signoff run` on the three configurations side by side.
 
   - signoff/hood.toml: every row of section 4 but cdm_core, header_drop_block and s0a_current, the figures beside
-    them, iq at tt and the sleep figures at every corner (section 4.1), the wake-up of section 5, the
-    detector's figures of section 8, the mode changes of section 9, the model's figures of section 11 and the
-    sequencer's of section 12. Verdict SIGNOFF PASS hood: 25 of 25 rows met, the stretch row clamp_leak met, 2 of 2
-    faults caught.
+    them, iq at tt and the sleep figures at every corner (section 4.1), the wake-up of section 5, the comparator's
+    figures of section 7, the detector's figures of section 8, the mode changes of section 9, the model's figures of
+    section 11 and the sequencer's of section 12. Verdict SIGNOFF PASS hood: 28 of 28 rows met, the stretch rows
+    clamp_leak, pg_trip_corners and pg_trip_sigma met (pg_trip_sigma at tt alone, section 4), 3 of 3 faults caught.
   - signoff/hood_esd.toml: cdm_core at the four corners (section 6), and the core's DRC and LVS (section 13). Verdict
     SIGNOFF PASS hood_esd, 1 of 1 fault caught.
   - signoff/hood_header.toml: header_drop_block and s0a_current, and the header's DRC and LVS (section 13). Verdict
@@ -928,25 +1107,31 @@ come from these runs:
   signoff/pending lists what is not built yet: the power-good block and the whole macro are not drawn, so the rows
   that would judge them on their own layouts, pg_trip_block and cdm_macro, are not run.
 
-- The planted faults of that run, each a patch that signoff's fault check applies to a copy of the project; a fault
-  in the drawn header patches its layout script and its schematic together, and its build redraws and re-extracts
-  it. Every one was caught:
+- The planted faults of that run, six in all, each a patch that signoff's fault check applies to a copy of the
+  project; a fault in the drawn header patches its layout script and its schematic together, and its build redraws
+  and re-extracts it. Every one was caught:
 
   - header_well_on_rail (hood.toml): the main segments' n-well tied to the gated rail; mode_short counts 4 failures.
   - seq_loss_filter_short (hood.toml): the sequencer's loss filter faults on the 7th low sample; seq_bench counts
-    12 failures.
+    18 failures.
+  - pg_switch_at_foot (hood.toml): the comparator's bias switch at the foot of the bias resistor; with the rail at
+    0.85 VDD, under the trip, PG_RAW pulses to the supply on enable (1.08 V at ss_hot, 1.32 V at ff_hot), and
+    pg_restart_false counts a failure at ss_hot and at ff_hot.
   - clamp_row_off_gate_bus (hood_esd.toml): one row of clamp fingers left off the gate bus; LVS fails.
   - header_gate_off_driver (hood_header.toml): one main segment's gate spine stopped short of its driver; LVS fails.
   - trickle_ballast_half (hood_header.toml): S0a's ballast drawn at half its length; s0a_current reads 0.85 to
     1.34 mA, over 0.8 mA at every corner.
 
-- `signoff sim signoff/hood.toml iq --corner ff_hot,ss_hot,ss_cold`, outside CI, at commit c5db07e, whose circuits
-  and iq bench this tree keeps: iq at the other corners (section 4.1).
-- `make crossings`, outside CI: section 10 (doc/crossings.rst names its run).
+- `signoff sim signoff/hood.toml iq --corner ff_hot,ss_hot,ss_cold`, outside CI, at commit c5db07e, on the earlier
+  power-good block: iq at the other corners, quoted in section 4.1 only as that block's figures; not rerun since.
+- `make crossings`, outside CI, on the earlier power-good block and not rerun since: section 10 (doc/crossings.rst
+  names its run).
 - `make header-l`, outside CI: the channel-length table of section 13.
-- `make plots`, outside CI: the curves of sections 5 to 7 from its own runs of the wake, cdm, tlp and trip benches by
-  `signoff sim` at tt, ss_hot and ss_cold; wake, cdm and tlp on the extracted header and core, trip on the
-  power-good block's schematic, which this tree keeps. It installs gnuplot from Debian when it is missing.
+- `make plots`, outside CI, on the earlier power-good block and not rerun since: the curves of sections 5 and 6 from
+  its own runs of the wake, cdm and tlp benches by `signoff sim` at tt and ss_hot, on the extracted header and core.
+  It installs gnuplot from Debian when it is missing.
 - `make layout-png`: the layout pictures of section 13.
-- `signoff sim signoff/hood.toml trip --corner tt --samples 0`: the trip error without mismatch at tt.
-- The design notes, sections 6 and 9: the hand estimates of the drawn blocks' metal in section 14.
+- A rerun of the mode_short_on deck outside CI on the earlier power-good block, with the gate of S1 saved (design
+  notes, section 9): the header's current after the short's first picoseconds, in sections 9 and 14.
+- The design notes, sections 2 and 4: the comparator's design figures in section 7 and the wake gate's share of the
+  logic's sleep current in section 4.1; sections 6 and 9: the hand estimates of the drawn blocks' metal in section 14.

@@ -876,8 +876,9 @@ module hood_seq_tb #(
                    "square ripple) and through the trip on the trickle ramp: judged against the samples"});
         v_trip = vref / K_DIV;
 
-        // ON: +-20 mV of ripple about the trip in 130 ns halves (about 3 samples), then the rail under the trip for
-        // 455 ns of every 494 ns
+        // ON: +-20 mV of ripple about the trip in 260 ns halves (about 6 samples), longer than the comparator's
+        // delays (T_PG_RISE, T_PG_FALL), which its output holds inertially; then the rail under the trip for 910 ns of
+        // every 988 ns
         where = "ON";
         wake_model(300, t_en);
         check(pg === 1'b1, "no PG before the chatter");
@@ -893,8 +894,8 @@ module hood_seq_tb #(
         toggles = 0;
         last = pg_raw;
         for (int k = 0; k < 1500 && timeout !== 1'b1; k++) begin
-            if (k < 1000) i_load = i_trip + (((k / 10) % 2) ? -i_ripple : i_ripple);
-            else          i_load = i_trip + ((((k - 1000) % 38) < 35) ? i_ripple : -i_ripple);
+            if (k < 1000) i_load = i_trip + (((k / 20) % 2) ? -i_ripple : i_ripple);
+            else          i_load = i_trip + ((((k - 1000) % 76) < 70) ? i_ripple : -i_ripple);
             #13;
             if (pg_raw !== last) toggles++;
             last = pg_raw;
@@ -905,8 +906,10 @@ module hood_seq_tb #(
         sleep(3);
 
         // Trickle ramp: the load switched between 0 and twice the current that holds the trickle-fed rail at the
-        // trip, on when the rail is 10 mV over the trip and off 10 mV under it, so the rail swings across the trip
-        // in runs of about one to three samples
+        // trip, on when the rail is 40 mV over the trip and off 40 mV under it, so the rail swings across the trip.
+        // The comparator holds its output inertially for its rise and fall delays (T_PG_RISE, T_PG_FALL, some 200 ns
+        // at tt), so a pg_raw run lasts longer than the 4-sample hold: the first rise must take the sequencer to S1,
+        // and the samples before it must not.
         where = "WAIT";
         discharge();
         use_model = 1'b1;
@@ -919,14 +922,14 @@ module hood_seq_tb #(
         toggles = 0;
         last = pg_raw;
         for (int k = 0; k < 1000 && timeout !== 1'b1 && seg_on[2] !== 1'b1; k++) begin
-            if (vddg > v_trip + 0.010)      i_load = 2.0 * i_trip;
-            else if (vddg < v_trip - 0.010) i_load = 0.0;
+            if (vddg > v_trip + 0.040)      i_load = 2.0 * i_trip;
+            else if (vddg < v_trip - 0.040) i_load = 0.0;
             #13;
             if (pg_raw !== last) toggles++;
             last = pg_raw;
         end
         $display("      WAIT: %0d pg_raw changes; ended in %s", toggles, state_of(outs));
-        check(toggles >= 4, "pg_raw did not chatter at the trip");
+        check(toggles >= 1 && seg_on[2] === 1'b1, "pg_raw did not rise through the trip and take the sequencer to S1");
         i_load = 0.0;
         sleep(3);
         end_case();

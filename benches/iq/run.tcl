@@ -41,10 +41,10 @@ write_file $dir/iq_inc.spice [join [list "* The corner's models, the leaf cells 
 # The levels above the cells, as spice/ holds them. The netlist holds the listed cells (the drawn ones as extracted),
 # so each must be defined there.
 set netlist_text [read_file $netlist]
-foreach cell {hood_header hood_esd hood_div hood_pgcmp} {
+foreach cell {hood_header hood_esd hood_pg} {
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $netlist_text]} { fail "$netlist defines no $cell" }
 }
-write_file $dir/iq_levels.spice [bench::levels {spice/hood_pg.spice spice/hood.spice spice/hood_seq_cosim.spice}]
+write_file $dir/iq_levels.spice [bench::levels {spice/hood.spice spice/hood_seq_cosim.spice}]
 
 # ----------------------------------------------------------------------------------------------------------------------
 # Both runs at once

@@ -11,10 +11,9 @@ HOOD model bench: divider and power-good comparator
 
 vsup  vdd  0 {vdd}
 vrail vddg 0 pwl(0 0 10u {0.85*vdd} 50u {0.95*vdd} 52u {vdd} 54u {vdd})
-xdiv  vddg tap 0 hood_div
 vref0 vref_src 0 {0.9*kdiv*vdd}
 rref  vref_src vref 10k
-xcmp  vdd 0 tap vref vdd pg_raw hood_pgcmp
+xpg   vdd 0 vddg vref vdd pg_raw hood_pg
 
 .control
 let half = vnom/2
@@ -26,7 +25,7 @@ meas tran t_trip when v(pg_raw)=$&half rise=1
 meas tran v_trip find v(vddg) at=t_trip
 meas tran v_ref find v(vref) at=t_trip
 meas tran i_div find i(vrail) at=53u
-meas tran v_tap find v(tap) at=53u
+meas tran v_tap find v(xpg.tap) at=53u
 let r_div = vnom/(-i_div)
 let k_div = v_tap/vnom
 print v_trip v_ref r_div k_div

@@ -16,10 +16,9 @@ HOOD model bench: power-good comparator's delay
 
 vsup  vdd  0 {vdd}
 vrail vddg 0 pwl(0 0 10u {0.85*vdd} 50u {0.95*vdd} 52u {vdd} 54u {vdd})
-xdiv  vddg tap 0 hood_div
 vref0 vref_src 0 {0.9*kdiv*vdd}
 rref  vref_src vref 10k
-xcmp  vdd 0 tap vref vdd pg_raw hood_pgcmp
+xpg   vdd 0 vddg vref vdd pg_raw hood_pg
 
 .control
 let half = vnom/2

@@ -12,12 +12,11 @@ HOOD model bench: power-good comparator's restart
 
 vsup  vdd  0 {vdd}
 vrail vddg 0 {0.95*vdd}
-xdiv  vddg tap 0 hood_div
 vref0 vref_src 0 {0.9*kdiv*vdd}
 rref  vref_src vref 10k
 ven   en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 xenb  pg_en en_src vdd 0 sg13g2_buf_1
-xcmp  vdd 0 tap vref pg_en pg_raw hood_pgcmp
+xpg   vdd 0 vddg vref pg_en pg_raw hood_pg
 
 .control
 let half = vnom/2

@@ -89,7 +89,11 @@ for {set i 0} {$i < 5} {incr i} {
     rppd R[expr {$i + 1}] 100 [expr {-360 + $i * 220}] [lindex $nets $i] [lindex $nets $i+1] \
         0.5e-6 120e-6 3 VSS [lindex $notes $i]
 }
-cpara C1 100 760 TAP VSS 10f "TAP route to the comparator, about 100 um"
+# No estimated load on TAP: the block is drawn (layout/hood_pg.tcl), and its extraction holds the route.
+# Dummy units at the row's ends, as drawn (layout/hood_pg.tcl)
+rppd RD1 1100 -360 VSS VSS 0.5e-6 120e-6 3 VSS \
+    "dummy unit for matching, left of R1: R1 and R5 see a unit beside them as R2 to R4 do; ends and body on VSS"
+rppd RD2 1100 -140 VSS VSS 0.5e-6 120e-6 3 VSS "dummy unit for matching, right of R5, as RD1"
 finish $folder/hood_div.sch
 
 # ----------------------------------------------------------------------------------------------------------------------
@@ -151,8 +155,20 @@ foreach device $devices {
     }
     incr i
 }
-cpara C1 2220 1120 VREF   VSS 10f "VREF route from the pin, about 100 um"
-cpara C2 2220 1340 PG_RAW VSS 20f "PG_RAW route to the sequencer, about 200 um"
+# Dummies at the ends of the common-centroid rows, as drawn (layout/hood_pg.tcl): each the size of one finger
+set dummies {
+    {nmos MDN1 VSS VSS VSS VSS 5u 2u
+     "dummy for matching, left of the pair's row D A B B A D (M1, M2 in two fingers of 5/2 um); on VSS"}
+    {nmos MDN2 VSS VSS VSS VSS 5u 2u "dummy for matching, right of the pair's row, as MDN1"}
+    {pmos MDP1 VDD VDD VDD VDD 4u 2u
+     "dummy for matching, left of the mirror's row D A B B A D (M3, M4 in two fingers of 4/2 um); on VDD"}
+    {pmos MDP2 VDD VDD VDD VDD 4u 2u "dummy for matching, right of the mirror's row, as MDP1"}
+}
+foreach device $dummies y {-200 20 240 460} {
+    mos {*}[lrange $device 0 1] 3300 $y {*}[lrange $device 2 end]
+}
+# No estimated loads: the block is drawn (layout/hood_pg.tcl), and LVS takes no ideal element. The VREF route from the
+# pin (about 10 fF) and the PG_RAW route to the sequencer (about 20 fF) lie outside the block, in the level above.
 finish $folder/hood_pgcmp.sch
 
 # ----------------------------------------------------------------------------------------------------------------------
