@@ -13,8 +13,8 @@ worked as a concrete failing case. A second reading of the plan and the specific
 below gives each case, its severity, the fix taken into the plan, the test or run that covers it, and where it stands.
 A case is closed when that test or run has been made with its figures in range. Figures name their run and say
 whether they come from the schematic or from an extracted layout. Unless a row says otherwise, "the CI run" is CI on
-a clean clone at commit 13ca559 (`bash .ci/run`, empty HOME), where every bench of hood.toml simulates the extracted
-clamp core and the extracted header and the power-good block's schematic.
+a clean clone at commit c6f178e (`bash .ci/run`, empty HOME), where every bench of hood.toml simulates the extracted
+clamp core, the extracted header and the extracted power-good block.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ clamp core and the extracted header and the power-good block's schematic.
      - Two-step trickle: S0a alone, at most 0.8 mA at every corner, until the rail passes about 0.5 V, then S0b.
        Lag margin budgeted at every corner, ff_hot binding. Trigger NMOS long enough to hold N_G at a low rail.
      - wake at every corner: iclamp_peak_ma, lag_max_mv, vng_peak_mv; the crossings
-     - Closed at the four corners (signoff run of hood.toml in the CI run): iclamp_peak_ma at most 0.0398
+     - Closed at the four corners (signoff run of hood.toml in the CI run): iclamp_peak_ma at most 0.0412
        (ff_hot), lag_max_mv at most 172 (ss_cold), vng_peak_mv at most 109 (ss_cold). Closed at the six crossings
        (make crossings on the drawn header, doc/crossings.rst): iclamp_peak_ma at most 0.044 (ff, 1.32 V, 105 C,
        wcs), lag_max_mv at most 222 (ff, 1.32 V, 0 C, wcs), where N_G peaks at 77 mV.
@@ -46,7 +46,7 @@ clamp core and the extracted header and the power-good block's schematic.
      - The datasheet's detector time constant and lag window, from the wake runs at each corner
      - Closed (doc/datasheet.rst, section 8): the model bench fits the detector's time constant on the extracted
        core at each corner, from 159 ns (ff_hot) to 369 ns (ss_cold) at the corner's supply, and the wake runs give
-       the lag and the margin to the inverter PMOS's threshold at each corner, 202 mV at ff_hot, the binding one,
+       the lag and the margin to the inverter PMOS's threshold at each corner, 206 mV at ff_hot, the binding one,
        inside the 0.2 V that the design's budget asks (the CI run; at commit a95da79, with the idle rail lower, it
        was 198 mV).
    * - R3
@@ -84,7 +84,7 @@ clamp core and the extracted header and the power-good block's schematic.
        all with 0 failures): into a 0.1 ohm short TIMEOUT comes 10.1 us after EN with 1.56 mA from the supply
        (averaged over 10 ns, against the trickle's 1.68 mA) and the main segments never on; a 20 mA load in the
        ramp holds the rail at 87 mV and times out with S1 off; 200 mA in ON takes the rail 19 mV under the trip
-       and faults 622 ns after the load; a 0.1 ohm short in ON faults in 422 ns, the header carrying about 1 A
+       and faults 702 ns after the load; a 0.1 ohm short in ON faults in 462 ns, the header carrying about 1 A
        after a spike of a few amperes as the bench's ideal switch closes. Closed in logic too (row
        seq_bench, 0 failures): seqtb's cases short_from_en (TIMEOUT exactly 250 cycles after S0a, S1 to S3 never
        on), load_ramp, short_in_on and overload_in_on (FAULT on exactly the 8th low sample, TIMEOUT held until EN
@@ -96,7 +96,7 @@ clamp core and the extracted header and the power-good block's schematic.
      - The model's wake-up time is EN to pg_raw's first rise, and S1 waits for pg_raw.
      - model at each corner, clean and with a halved ballast
      - Closed (row model_wake in the CI run): the model's EN-to-pg_raw time is within 2.0% of the transistors'
-       at every corner (1.98% at ff_hot, where the idle rail differs). With S0a's ballast drawn at half its length
+       at every corner (2.00% at ff_hot, where the idle rail differs). With S0a's ballast drawn at half its length
        the time fell alike in both on the header at L = 0.13 um, 2.624 to 2.020 us in the model and 2.627 to
        2.021 us on transistors at tt (the model bench on the patched copy by signoff sim). On the drawn header that
        fault is caught by s0a_current (B1).
@@ -117,7 +117,7 @@ clamp core and the extracted header and the power-good block's schematic.
        0.9 VDD or more.
      - wake at ff_hot and ss_hot: vstep_s1_mv
      - Closed (signoff run of hood.toml in the CI run, header at L = 0.3 um with its 2/2 um weak pull-down):
-       vstep_s1_mv 86.1 (ff_hot) and 69.0 (ss_hot).
+       vstep_s1_mv 81.9 (ff_hot) and 66.0 (ss_hot).
    * - S1
      - The only configuration is of kind models, so nothing holds the drawn clamp core to DRC and LVS. A core
        drawn with a spacing error or with unconnected finger gates still clamps under the limits, because the
@@ -200,7 +200,7 @@ negative pulses and asleep. No row was missed; three points followed.
      - Main segments at a longer L; the comparator off while asleep.
      - Closed. The header at L = 0.3 um leaks 0.049 uA at tt and 7.14 uA at ff_hot into the held rail (row
        sleep_header, at most 8 uA); the comparator's bias is switched off by pg_en while asleep, 0.0005 uA at tt
-       and 0.021 uA at ff_hot; the whole macro asleep draws 0.385 uA at tt and 9.72 uA at ff_hot (rows sleep_tt
+       and 0.021 uA at ff_hot; the whole macro asleep draws 0.387 uA at tt and 9.72 uA at ff_hot (rows sleep_tt
        and sleep, at most 0.5 and 10 uA; the CI run).
 
 4. Findings of the review beyond the specification
@@ -253,8 +253,9 @@ run that closes it, and where it stands.
        blocks' layouts.
      - hood.toml lists only the drawn leaves; the macro's layout stands in a configuration of its own.
      - signoff's notes on each run; the README's list
-     - Closed for the blocks drawn so far: hood.toml lists hood_esd and hood_header, and the README states it;
-       hood_pg joins the list when it is drawn.
+     - Closed: hood.toml lists exactly hood_esd, hood_header and hood_pg, the three drawn leaves, and the README
+       states it; each has its own configuration (hood_esd.toml, hood_header.toml, hood_pg.toml), all signed off in
+       the CI run, and the macro's layout is not drawn yet (B5).
    * - B5
      - The drawn macro can't pass LVS against `hood`, which keeps VDDG_ESD as a port joined only in the
        benches, and the flow's final netlist differs from the synthesised one.
@@ -283,14 +284,16 @@ run that closes it, and where it stands.
      - A smaller tail and a larger divider make the comparator some 1.7 times slower, so its delay needs a budget
        of 300 ns and EN to PG grows by about 0.1 us.
      - The delay on the wake-up's slope printed at every corner, at most 300 ns.
-     - Closed: the model bench's par_t_pg_rise is 131 to 185 ns over the corners (129 ns at ss_hot before), and EN
-       to PG is 3.18 to 3.70 us, against 3.66 us at worst before (the CI run; wake_pg, at most 5 us).
+     - Closed: the model bench's par_t_pg_rise is 168 to 239 ns over the corners on the drawn block (129 ns at
+       ss_hot before), and EN to PG is 3.22 to 3.78 us, against 3.66 us at worst before (the CI run; wake_pg, at
+       most 5 us).
    * - M3
      - Checked and found sound by the review: the comparator's restart on wake (112 ns at ss_cold from a stale
        output), a 20 ns VDD power-up with the longer header, and Iq near 5.7 uA with the proposed divider and
        tail.
      - Measure each on the built design.
-     - Closed: the restart from PG_EN is 40 to 83 ns (pg_on, and pg_restart_false 0 at every corner); mode_powerup
+     - Closed: the restart from PG_EN is 93 to 207 ns on the drawn block (pg_on, and pg_restart_false 0 at every
+       corner); mode_powerup
        passes at 1 us and 20 ns (rail 6.6 and 6.5 mV); Iq is 5.95 uA at tt, the logic's wake gate adding 1.1 uA
        to the estimate (the CI run).
 

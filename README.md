@@ -21,10 +21,11 @@ main figure is the peak decap voltage, at most 2.8 V, under a 2 A charged-device
 
 The leaf cells are xschem schematics in `xschem/` and the levels above are hand-written SPICE in `spice/`. The
 schematics of hood_div, hood_pgcmp and hood_clamp are written by `xschem/gen/schematics.tcl`, and `make test` checks
-that they equal its output; the other leaves are hand-written. Two blocks are drawn in Magic with the kit's device
-generators, the clamp core by `layout/hood_esd.tcl` and the header by `layout/hood_header.tcl`, and every bench of
-the macro simulates both extractions (capacitance only, fingers merged). The power-good block, the sequencer's
-routed layout and the whole macro are not drawn into the macro yet (signoff/pending).
+that they equal its output; the other leaves are hand-written. Three blocks are drawn in Magic with the kit's device
+generators, the clamp core by `layout/hood_esd.tcl`, the header by `layout/hood_header.tcl` and the power-good block
+by `layout/hood_pg.tcl`, and every bench of the macro simulates their extractions (capacitance only; the core's and
+the header's fingers merged). The sequencer's routed layout and the whole macro are not drawn into the macro yet
+(signoff/pending).
 
 | Cell | File | Contents |
 |---|---|---|
@@ -35,7 +36,7 @@ routed layout and the whole macro are not drawn into the macro yet (signoff/pend
 | hood_clamp | xschem/hood_clamp.sch | clamp NMOS, 8 x 375 um at L = 0.13 um, two half rows either side of the gate spine |
 | hood_div | xschem/hood_div.sch | five equal 248 kohm rppd units, 1.22 Mohm, tap after three |
 | hood_pgcmp | xschem/hood_pgcmp.sch | 5-T OTA with rppd-referenced tail (0.77 uA at tt), second gain stage and buffer; PG_EN low switches the bias off and holds PG_RAW low |
-| hood_pg | spice/hood_pg.spice | the power-good block: divider and comparator as one level |
+| hood_pg | spice/hood_pg.spice, layout/hood_pg.tcl | the power-good block: divider and comparator as one cell, with dummies for matching; drawn, 52.8 x 244.4 um |
 | hood_header | spice/hood_header.spice, layout/hood_header.tcl | trickle cell and three main segments, 7.86 mm in all; drawn, 147.7 x 105.2 um |
 | hood_esd | spice/hood_esd.spice, layout/hood_esd.tcl | clamp core: detector, inverter, clamp; drawn, 83 x 75 um |
 | hood_core, hood | spice/hood.spice | the analog core with its kit buffers, and the macro with the sequencer |
@@ -43,22 +44,27 @@ routed layout and the whole macro are not drawn into the macro yet (signoff/pend
 
 The drawn blocks are shown below. The clamp core: the MIM units at the top, the trigger below them, the finger array
 at the bottom. The header: six rows of main-segment fingers, the three segments side by side in each row, over the strip
-of drivers, with the trickle cell's ballasts at the bottom left.
+of drivers, with the trickle cell's ballasts at the bottom left. The power-good block: the transistor rows at the
+bottom, the input pair and mirror in common centroid between dummies, under the bias resistor's two parts (left) and
+the divider's units between two dummy units (right).
 
 ![Clamp core layout](doc/hood_esd_layout.png)
 
 ![Header layout](doc/hood_header_layout.png)
 
+![Power-good block layout](doc/hood_pg_layout.png)
+
 ## 2. Results
 
 The table gives every row of the specification, and the project's own rows, with the figure at the typical corner
 (tt, 1.2 V, 27 C) and the worst over the corners each row names. Every figure is from CI on a clean clone at commit
-13ca559 (`bash .ci/run`, empty HOME; 7.7 minutes on 8 cores) unless the source says otherwise. That run signed off
-all three configurations: SIGNOFF PASS for signoff/hood.toml (28 of 28 rows, 3 planted faults caught),
-signoff/hood_esd.toml (the clamp core: DRC 0, LVS match, cdm_core, 1 fault caught) and signoff/hood_header.toml (the
-header: DRC 0, LVS match, header_drop_block and s0a_current, 2 faults caught). In hood.toml the drawn cells are
-exactly hood_esd and hood_header, each simulated as its extraction (capacitance only, fingers merged); hood_div,
-hood_pgcmp and the kit's cells are their SPICE netlists. model_wake compares the real-number model with those
+c6f178e (`bash .ci/run`, empty HOME; 9.6 minutes on 8 cores) unless the source says otherwise. That run signed off
+all four configurations: SIGNOFF PASS for signoff/hood.toml (28 of 28 rows, 3 planted faults caught),
+signoff/hood_esd.toml (the clamp core: DRC 0, LVS match, cdm_core, 1 fault caught), signoff/hood_header.toml (the
+header: DRC 0, LVS match, header_drop_block and s0a_current, 2 faults caught) and signoff/hood_pg.toml (the
+power-good block: DRC 0, LVS match, pg_trip_block, 1 fault caught). In hood.toml the drawn cells are exactly
+hood_esd, hood_header and hood_pg, each simulated as its extraction (capacitance only; the core's and the header's
+fingers merged); the kit's cells are their SPICE netlists. model_wake compares the real-number model with those
 transistors. The datasheet, doc/datasheet.rst, gives every row at every corner, the curves and the limits of these
 figures.
 
@@ -67,54 +73,56 @@ figures.
 | cdm_peak: decap peak, 2 A CDM-like pulse | at most 2.8 V | 1.402 V | 1.651 V at ss_hot | extracted core and header |
 | tlp_peak: rail peak, 1.33 A for 100 ns | at most 3.0 V | 1.196 V | 1.353 V at ss_hot | extracted core and header |
 | cdm_core: the core alone on the decap, 2 A | at most 2.8 V | 1.402 V | 1.651 V at ss_hot | extracted core, hood_esd.toml |
-| wake_clamp: clamp current in a wake-up | at most 1 mA | 0.0166 mA | 0.0398 mA at ff_hot | extracted core and header |
-| wake_pg: EN to PG | at most 5 us | 3.46 us | 3.70 us at ss_cold | extracted core and header, schematic power-good |
+| wake_clamp: clamp current in a wake-up | at most 1 mA | 0.0153 mA | 0.0412 mA at ff_hot | extracted core, header and power-good block |
+| wake_pg: EN to PG | at most 5 us | 3.50 us | 3.78 us at ss_cold | the same |
 | wake_ramp: rail 10% to 90% | 1.5 to 3.0 us | 2.24 us | 2.24 us at tt, 2.38 us at ss_cold | the same |
 | func_tt: failed checks of wake, load and sleep | 0 | 0 | 0 (tt only) | the same |
 | func: the same at every corner | 0 | 0 | 0 at every corner | the same |
-| pg_trip: trip less 0.9 VDD, 40 samples at ss_cold | within 27 mV | - | -5.33 mV (worst sample); mean 0.11, sigma 2.29 mV | schematic power-good |
-| pg_trip_corners (stretch): the same at tt, ss_hot, ff_hot | within 27 mV | 5.70 mV (worst sample) | 6.67 mV at ff_hot | the same |
-| pg_trip_sigma (stretch): sigma of the 40 samples, every corner | at most 4.5 mV (27 / 6) | 2.30 mV | 2.31 mV | the same |
-| pg_restart_false: PG_RAW high while PG_EN is low or the rail under the trip | 0 | 0 | 0 at every corner | schematic power-good |
+| pg_trip: trip less 0.9 VDD, 40 samples at ss_cold | within 27 mV | - | 8.28 mV (worst sample); mean 0.18, sigma 2.12 mV | extracted power-good block |
+| pg_trip_block: the same on the block alone | within 27 mV | - | the same samples: 8.28 mV; mean 0.18, sigma 2.12 mV | extracted power-good block, hood_pg.toml |
+| pg_trip_corners (stretch): the same at tt, ss_hot, ff_hot | within 27 mV | 8.96 mV (worst sample) | 9.84 mV at ff_hot | extracted power-good block |
+| pg_trip_sigma (stretch): sigma of the 40 samples, every corner | at most 4.5 mV (27 / 6) | 2.12 mV | 2.14 mV at ss_hot | the same |
+| pg_restart_false: PG_RAW high while PG_EN is low or the rail under the trip | 0 | 0 | 0 at every corner | the same |
 | header_drop: 20 mA, every segment on | at most 30 mV | 12.0 mV | 16.80 mV at ss_hot | extracted header in the macro; tt from the wake bench's drop_load_mv |
 | header_drop_block: the same on the header alone | at most 30 mV (budget 20 mV) | - | 16.80 mV at ss_hot | extracted header, hood_header.toml |
 | s0a_current: S0a alone into a grounded rail | at most 0.8 mA | 0.579 mA | 0.710 mA at ff_hot | extracted header, hood_header.toml |
-| iq: enabled, unloaded, logic on kit cells | at most 20 uA | 5.95 uA: core 2.62, logic 3.33 | tt only | extracted core and header, schematic power-good, synthesised logic |
-| sleep_tt: the whole macro asleep, rail at 0 V, clock running | at most 0.5 uA | 0.385 uA | tt only | the same |
-| sleep: the same at every corner | at most 10 uA | 0.385 uA | 9.72 uA at ff_hot | the same |
+| iq: enabled, unloaded, logic on kit cells | at most 20 uA | 5.95 uA: core 2.62, logic 3.33 | tt only | extracted blocks, synthesised logic |
+| sleep_tt: the whole macro asleep, rail at 0 V, clock running | at most 0.5 uA | 0.387 uA | tt only | the same |
+| sleep: the same at every corner | at most 10 uA | 0.387 uA | 9.72 uA at ff_hot | the same |
 | sleep_header: header into a 0 V rail, asleep | at most 8 uA | 0.049 uA | 7.14 uA at ff_hot | extracted header |
 | clamp_leak (stretch): clamp leakage | at most 50 uA | 0.18 uA | 19.0 uA at ff_hot | extracted core; tt by signoff sim |
-| model_wake: model against transistors, EN to pg_raw | at most 10% | 0.17% | 1.98% at ff_hot | model against the transistors above |
+| model_wake: model against transistors, EN to pg_raw | at most 10% | 0.18% | 2.00% at ff_hot | model against the transistors above |
 | seq_bench: failed checks of the sequencer's bench (23 cases) | 0 | 0 | tt only | RTL and model |
 | seq_reset: unknown outputs after reset | 0 | 0 | tt only | synthesised netlist in Icarus |
 | seq_route: routing violations in the kit's flow | 0 | 0 | tt only | routed layout |
 | seq_setup_slow, seq_hold_slow: slack, 5% derate | at least 0 | 9.311 ns, 0.325 ns | the flow's slow corner | routed layout with its parasitics |
 | seq_setup_fast, seq_hold_fast: slack, 5% derate | at least 0 | 9.726 ns, 0.095 ns | the flow's fast corner | routed layout with its parasitics |
-| mode_short to mode_powerup: failed checks of six mode changes | 0 | 0 each | tt only | extracted core and header (section 2.1) |
+| mode_short to mode_powerup: failed checks of six mode changes | 0 | 0 each | tt only | extracted blocks (section 2.1) |
 
-header_drop_block and s0a_current are the header's own rows (signoff/hood_header.toml); sleep_tt, sleep,
+header_drop_block and s0a_current are the header's own rows (signoff/hood_header.toml), pg_trip_block the power-good
+block's (signoff/hood_pg.toml); sleep_tt, sleep,
 sleep_header, pg_restart_false, pg_trip_corners and pg_trip_sigma are rows of hood.toml beyond the specification.
 The specification's 30 mV drop is met with the header alone held to 20 mV, so that its metal from the VDD pin to the
 VDDG pin has 3 mV left (a hand estimate of that metal gives 38 to 67 mohm at 105 C, against 0.15 ohm;
 doc/design-notes.md, section 9). The tt figure of leak, whose row names ff_hot, is from `signoff sim
 signoff/hood.toml leak --corner tt` at commit fd979a4 (0.184 uA; the bench holds neither the header nor the
-power-good block). The project's own rule script gives LU.b 5.1 um at worst on the core and 7.7 um on the header
-(limit 20 um) and no wide-metal spacing error on either (`make rules`, same CI run).
+power-good block). The project's own rule script gives LU.b 5.1 um at worst on the core, 7.7 um on the header and
+11.6 um on the power-good block (limit 20 um) and no wide-metal spacing error on any (`make rules`, same CI run).
 
 The figures beside the rows, from the same run of signoff/hood.toml:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| wake lag_max_mv (rail less N_RC) | 152.2 | 86.3 | 171.9 | 99.2 |
+| wake lag_max_mv (rail less N_RC) | 152.2 | 83.3 | 171.9 | 94.9 |
 | wake vng_peak_mv (clamp gate) | 58.1 | 0.4 | 108.0 | 1.6 |
-| wake vstep_s1_mv (rail step at S1) | 76.4 | 69.0 | 70.0 | 86.1 |
+| wake vstep_s1_mv (rail step at S1) | 72.6 | 66.0 | 63.9 | 81.9 |
 | wake v_rail_en (idle rail when EN rises), V | 0.031 | 0.473 | 0.003 | 0.250 |
 | wake iclamp_sleep_ua (clamp pin's peak as EN falls) | 396 | 173 | 208 | 561 |
-| wake vng_sleep_mv (clamp gate's peak then) | 1.23 | 0.98 | 0.75 | 2.11 |
-| sleep: logic, core (header, power-good block), uA | 0.327, 0.059 (0.049, 0.0005) | 0.308, 0.726 (0.706, 0.0016) | 0.271, 0.003 (0.002, 0.00005) | 2.138, 7.584 (7.136, 0.021) |
-| pg_on t_pg_on_ns (PG_EN rising to PG_RAW settled) | 57.9 | 71.1 | 82.8 | 39.6 |
-| pg_on i_off_na (comparator asleep) | 0.45 | 1.61 | 0.04 | 21.1 |
-| model par_t_pg_rise (comparator delay on the wake-up's slope), ns | 155.6 | 180.2 | 184.6 | 130.6 |
+| wake vng_sleep_mv (clamp gate's peak then) | 1.23 | 0.99 | 0.75 | 2.11 |
+| sleep: logic, core (header, power-good block), uA | 0.328, 0.059 (0.049, 0.0005) | 0.308, 0.726 (0.706, 0.0016) | 0.271, 0.003 (0.002, 0.0001) | 2.138, 7.584 (7.136, 0.021) |
+| pg_on t_pg_on_ns (PG_EN rising to PG_RAW settled) | 137.8 | 168.3 | 207.3 | 92.8 |
+| pg_on i_off_na (comparator asleep) | 0.44 | 1.59 | 0.04 | 21.1 |
+| model par_t_pg_rise (comparator delay on the wake-up's slope), ns | 197.4 | 239.2 | 236.4 | 167.8 |
 | cdm vdd_peak_v (floating VDD) | 1.169 | 1.439 | 1.232 | 1.230 |
 | tlp vrail_110ns_v | 1.196 | 1.353 | 1.278 | 1.187 |
 | tlp hold_ns (N_G above the 1.33 A level) | 112.0 | 111.7 | 111.8 | 111.9 |
@@ -132,9 +140,9 @@ resistance; a hand estimate of the core's own rail and ground metal, about 77 mo
 **Sleep and quiescent current.** While the lane sleeps the sequencer holds pg_en low, which switches the
 comparator's bias off and holds PG_RAW low, and a kit clock gate that EN opens stops its free-running side. The whole
 macro asleep (EN low, RST_N high, the clock running, the rail held at 0 V, the sequencer synthesised on the kit's
-cells) draws 0.385 uA at tt and 9.72 uA at ff_hot, where the header's 7.14 uA is most of it; 0.31 uA of the logic's
+cells) draws 0.387 uA at tt and 9.72 uA at ff_hot, where the header's 7.14 uA is most of it; 0.31 uA of the logic's
 0.33 uA at tt is the clock gate's own clock input. In ON the macro draws 5.95 uA at tt: the divider, now 1.22 Mohm,
-and the comparator 2.20 uA of it, and the logic 3.33 uA, 1.1 uA more than before since its clock gate now drives
+and the comparator about 2.2 uA of it, and the logic 3.33 uA, 1.1 uA more than before since its clock gate now drives
 the synchronisers' clock from VDD. The iq bench at the other corners was last run on the previous power-good block
 (`signoff sim signoff/hood.toml iq --corner ff_hot,ss_hot,ss_cold` at commit c5db07e: 7.44, 6.76 and 35.2 uA) and
 not rerun since; the 20 uA that the specification sets applies at tt alone.
@@ -149,9 +157,9 @@ failures.
 |---|---|---|
 | mode_short | rail shorted by 0.1 ohm from before EN | TIMEOUT 10.10 us after EN; supply 1.56 mA (10 ns average) against the trickle's 1.68 mA; S1 to S3 never on |
 | mode_load_ramp | 20 mA load from mid-ramp | rail held at 87 mV, S1 never on, TIMEOUT at 10.10 us; clamp 0.010 mA |
-| mode_overload | 200 mA in ON | rail 1.061 V, 19 mV under the trip; FAULT 622 ns after the load (376 ns after pg_raw falls); header 212 mA for 619 ns |
-| mode_short_on | 0.1 ohm short in ON | FAULT 422 ns after the short (370 ns after pg_raw falls); header 3.82 A at the instant the bench's ideal switch closes, then about 1 A at most (design notes section 9), over 0.1 A for 419 ns, 257 nC |
-| mode_rewake | EN low in mid-ramp, high again 1 us later | rail 0.77 V at the second EN; PG 2.72 us after it; clamp 0.016 mA |
+| mode_overload | 200 mA in ON | rail 1.061 V, 19 mV under the trip; FAULT 702 ns after the load (374 ns after pg_raw falls); header 212 mA for 699 ns |
+| mode_short_on | 0.1 ohm short in ON | FAULT 462 ns after the short (353 ns after pg_raw falls); header 3.81 A at the instant the bench's ideal switch closes, then about 1 A at most (design notes section 9), over 0.1 A for 459 ns, 281 nC |
+| mode_rewake | EN low in mid-ramp, high again 1 us later | rail 0.77 V at the second EN; PG 2.76 us after it; clamp 0.015 mA |
 | mode_powerup | VDD from 0 in 1 us and in 20 ns, RST_N and EN low | rail 6.6 and 6.5 mV; clamp 1.1 and 82 uA; header gates trail VDD by 175 and 269 mV |
 
 ### 2.2 Crossings
@@ -165,17 +173,17 @@ crossing; doc/crossings.rst holds every figure. The worst were cdm_peak 1.651 V 
 
 ### 2.3 Planted faults
 
-Six faults are planted, each a patch that signoff applies to a copy of the project, and all six are caught. A
-fault in the drawn header patches its layout script and its schematic together, and its build redraws and
-re-extracts the header. In hood.toml, tests/faults/header_well_on_rail.patch ties the main segments' n-well to the
+Seven faults are planted, each a patch that signoff applies to a copy of the project, and all seven are caught. A
+fault in a drawn block patches its layout script and its schematic together, and its build redraws the block. In hood.toml, tests/faults/header_well_on_rail.patch ties the main segments' n-well to the
 gated rail: the well diodes then carry 1.58 A into a shorted rail and mode_short fails (4 failed checks);
 tests/faults/seq_loss_filter_short.patch makes the sequencer's loss filter count one sample short, which seq_bench
-catches; tests/faults/pg_switch_at_foot.patch draws the comparator's bias switch at the foot of its bias resistor, and
-the charge held above it pulses PG_RAW high on enable with the rail under the trip, which pg_restart_false catches at
-ss_hot and ff_hot. In hood_header.toml, tests/faults/trickle_ballast_half.patch draws S0a's ballast at half its length, and
+catches; tests/faults/pg_switch_gate_inverted.patch draws the comparator's bias switch with its gate on PG_EN in place
+of its inverse, so the bias resistor conducts while the lane sleeps and sleep_tt catches it (0.73 uA at tt). In
+hood_header.toml, tests/faults/trickle_ballast_half.patch draws S0a's ballast at half its length, and
 s0a_current reads 0.85 to 1.34 mA against 0.8 mA; tests/faults/header_gate_off_driver.patch stops one segment's gate
 spine short of its driver, which LVS finds. In hood_esd.toml, tests/faults/clamp_row_off_gate_bus.patch leaves one
-row of clamp fingers off the gate bus, which LVS finds.
+row of clamp fingers off the gate bus, which LVS finds. In hood_pg.toml, tests/faults/pg_tap_wrong_unit.patch draws
+TAP one divider unit down, which LVS finds.
 
 ### 2.4 Model, sequencer and datasheet
 
@@ -223,8 +231,9 @@ make && make sim BENCH=wake CORNER=tt
 ```
 
 Run the tests of the benches' measurements, of the model's fits and of the sequencer bench's driver, the schematic
-generator's check and the rule script on both drawn blocks, and then the whole sign-off of the three configurations,
-the macro's, the clamp core's and the header's (`make test` is what CI runs, through `.ci/run`):
+generator's check and the rule script on the three drawn blocks, and then the whole sign-off of the four
+configurations, the macro's, the clamp core's, the header's and the power-good block's (`make test` is what CI runs,
+through `.ci/run`):
 
 ```
 make test

@@ -439,3 +439,63 @@ removes; it is now aimed at s0a_current, S0a's current into a grounded rail on t
 every corner (signoff/hood_header.toml): 0.46 to 0.71 mA clean and 0.85 to 1.34 mA with the fault. In a copy with the
 well fault, mode_short at tt counts 4 failures (1.58 A from the supply into the shorted rail through the well
 diodes, and the gates of S1 to S3 sagging to 0.95 V), against 0 on the clean tree.
+
+## 10. Power-good block drawn
+
+**The block and its matching.** layout/hood_pg.tcl draws the divider and the comparator as one cell, hood_pg, in
+Magic with the kit's generators: 52.8 x 244.4 um, its height set by the bias resistor's 200 um stripes. From the
+bottom: the substrate tie, the NMOS gate channel, the NMOS row, the drain channels, the PMOS row, its gate channel,
+the n-well tie, a resistor channel and the resistor row (the bias resistor's two parts, then the divider). Each
+channel holds one Metal3 track a net, every terminal drops to its track on a Metal2 stub, and the tracks of a net meet
+on a Metal4 riser placed among its terminals; the six pins are the risers' lower ends at the bottom edge. The input
+pair and the mirror are drawn D A B B A D, each device two fingers mirrored about the centre, between dummies of a
+finger's size; the divider is a dummy unit, the five units in one orientation and a dummy unit, in one row, with
+TAP leaving the joint of the second and third units downwards, off every unit's body. The dummies are in the
+schematics too (xschem/gen/schematics.tcl), tied to their rails, so that LVS matches them. signoff/hood_pg.toml
+signs the block off on its own: DRC 0, LVS match, and the locked row pg_trip_block, 40 mismatch samples at ss_cold on
+the extracted block, which signoff draws for the extraction as for the schematic (each sample loads the kit's
+mismatch sets with its own seed, and the 40 figures differ). Trip less 0.9 VDD on the extracted block: mean 0.18,
+sigma 2.12, worst +8.28 mV, against 0.11, 2.29 and -5.33 mV on the schematic (`signoff run signoff/hood_pg.toml`).
+The rule script finds no LU.b or wide-metal violation, the farthest diffusion 11.6 um from a tie.
+
+**The drawn block is slower.** On the extraction the comparator's delay on the wake-up's slope is 168 to 239 ns over
+the corners (model bench par_t_pg_rise), against 131 to 185 ns on the schematic, inside the 300 ns budget; its
+restart from PG_EN is 93 to 207 ns (ss_cold the slowest) against 40 to 83 ns, and its fall 201 to 281 ns
+(`signoff sim signoff/hood.toml model`, four corners, at commit c6f178e's tree). Magic puts about 31 fF on each 200 um
+stripe's node; whether the kit's rppd model counts that capacitance too, doubling it on TAP and the bias chain, was
+not checked, and may be part of the difference.
+
+**Magic's bent rppd extracted as one short resistor.** A bent resistor from the generator extracted as one device
+with both ends on one node (w 0.25 um, l 0.96 mm), so LVS found no rppd. Bent resistors are drawn as straight kit
+stripes 0.8 um apart, joined end to end on Metal2, which LVS matches against the schematic's bent units.
+
+**The generator doubled a repeated resistor.** A second gencell of an rppd with the same sizes came back twice as
+wide, the third four times. The stripe is drawn once and the rest placed as copies of its cell.
+
+**Narrow transistors broke DRC.** Under 0.5 um wide, the kit puts the gate contact within 0.16 um of the drain and
+source pads (M1.b, M2.b, V1.b, M1.d). Those devices take the gate contact 0.42 um out, and their pads grow away from
+the gate.
+
+**LVS refused the estimated wire loads.** The ideal capacitors on TAP, VREF and PG_RAW, which stood for routes, are
+gone from the drawn leaves; the extraction holds TAP's, and the routes to VREF and the sequencer come with the
+macro's layout.
+
+**The first floorplan was slow.** With every riser at the cell's right edge, the comparator's delay to a 10 mV step
+was 491 ns at ss_cold; risers among their terminals brought it to 293 ns.
+
+**A schematic-only fault stopped being seen.** The fault that drew the bias switch at the foot of the bias resistor
+patched the schematic alone; once every bench simulates the extraction, it would no longer change what is simulated.
+Drawn in the layout script too, the moved switch's drain and source did not reach their tracks, and the faulted
+layout failed LVS against the faulted schematic. It is replaced by a slip on the same switch that the script draws
+as it is: the switch's gate on PG_EN in place of its inverse (tests/faults/pg_switch_gate_inverted.patch, script and
+schematic together), which leaves the bias resistor conducting while the lane sleeps: the sleeping macro draws
+0.73 uA at tt against the 0.5 uA of sleep_tt, which catches it. A layout fault, TAP one unit down
+(tests/faults/pg_tap_wrong_unit.patch), is caught by LVS in hood_pg.toml.
+
+**The sequencer's chatter case outlived its comparator.** seqtb's chatter_model drove the model's rail across the
+trip in runs of 130 ns and, on the trickle ramp, of one to three samples. The model's comparator holds its output for
+its rise and fall delays, now some 200 ns at tt, so no run got through: pg_raw stayed still, and in ON its low run
+outlasted the 8-sample loss filter. The ON ripple is now 260 ns a half (pg_raw low for some 6 samples, inside the
+filter), and on the ramp the load switches 40 mV either side of the trip: a pg_raw run now outlasts the 4-sample
+hold, so the case checks that the first rise takes the sequencer to S1. model/hood_rnm.sv's typical defaults were
+refitted to the drawn block.
