@@ -22,8 +22,8 @@ The macro holds the header (hood_header: the trickle cell hood_seg_trickle, with
 rppd ballasts, and three main segments hood_seg of 2620 um each at L = 0.3 um, 7.86 mm in all), the clamp core
 (hood_esd: detector hood_rcdet, inverter hood_inv, clamp hood_clamp), the power-good block (hood_pg: divider hood_div
 and comparator hood_pgcmp, whose bias the sequencer's pg_en switches) and the sequencer (rtl/hood_seq.sv), as the
-block diagram below shows. The header and the clamp core are drawn and extracted (section 13); the power-good block
-and the whole macro are not drawn yet.
+block diagram below shows. The header, the clamp core and the power-good block are drawn and extracted (section 13);
+the whole macro is not drawn yet.
 
 ::
 
@@ -99,7 +99,7 @@ each mode, how it is entered, and what the outputs and the header do in it.
      - PG low, TIMEOUT low
      - every segment off; the rail floats on its decap and leaks down (the header's off-state leakage holds an unloaded
        rail near 0.25 V at ff_hot and 0.47 V at ss_hot); the clamp guards the rail; pg_en is low, so the comparator is
-       off and PG_RAW low, and the sequencer's wake gate holds its clock low; the macro draws 0.385 uA at tt
+       off and PG_RAW low, and the sequencer's wake gate holds its clock low; the macro draws 0.387 uA at tt
        (section 4.1)
    * - Wake
      - EN high with RST_N high: the sequencer leaves reset two clock cycles later
@@ -122,12 +122,14 @@ The table below gives every row of the specification, and the project's own rows
 sleep_header, pg_restart_false, pg_trip_corners and pg_trip_sigma), with its figure at each of the four corners: tt
 (typical, 1.2 V, 27 C), ss_hot (slow, 1.08 V, 105 C, worst-case passives), ss_cold (slow, 1.08 V, 0 C, worst-case
 passives) and ff_hot (fast, 1.32 V, 105 C, best-case passives). A dash marks a corner the row does not name. Every
-figure is from the signoff run of signoff/hood.toml named in section 15 unless the row says otherwise; cdm_core is a
-row of the clamp core's own configuration (signoff/hood_esd.toml), and header_drop_block and s0a_current of the
-header's (signoff/hood_header.toml), from the same CI run. In the run of signoff/hood.toml every bench simulates the
-clamp core and the header as their extracted layouts (capacitance only, their fingers merged), and the divider and
-the comparator (hood_div, hood_pgcmp) as their schematics with estimated wire loads; the column Source says which of
-these a figure depends on.
+figure is from the signoff run of signoff/hood.toml named in section 15 unless the row says otherwise; cdm_core is a row
+of the clamp core's own configuration (signoff/hood_esd.toml), header_drop_block and s0a_current of the header's
+(signoff/hood_header.toml) and pg_trip_block of the power-good block's (signoff/hood_pg.toml), from the same CI run. In
+the run of signoff/hood.toml every bench simulates the clamp core, the header and the power-good block as their
+extracted layouts (capacitance only; the core's and the header's fingers merged, the power-good block's single fingers
+as Magic gives them), and the kit's cells as their SPICE netlists. The column Source says which of these a figure
+depends on: "extracted blocks" means all three, and a bench that holds one block alone names it. The run's own table
+labels these rows "met on the schematic", in the tool's wording; the cells it simulated are the extractions.
 
 .. list-table::
    :header-rows: 1
@@ -146,14 +148,14 @@ these a figure depends on.
      - 1.651
      - 1.528
      - 1.354
-     - extracted core and header
+     - extracted blocks
    * - tlp_peak: rail peak, 1.33 A for 100 ns
      - at most 3.0 V
      - 1.196
      - 1.353
      - 1.278
      - 1.187
-     - extracted core and header
+     - extracted blocks
    * - cdm_core: the core alone on the decap (hood_esd.toml)
      - at most 2.8 V
      - 1.402
@@ -163,32 +165,32 @@ these a figure depends on.
      - extracted core alone
    * - wake_clamp: current into the clamp core in a wake-up, mA
      - at most 1 mA
-     - 0.0166
-     - 0.0091
-     - 0.0121
-     - 0.0398
-     - extracted core and header
+     - 0.0153
+     - 0.0106
+     - 0.0110
+     - 0.0412
+     - extracted blocks
    * - wake_pg: EN to PG, us
      - at most 5 us
-     - 3.46
-     - 3.26
-     - 3.70
-     - 3.18
-     - extracted header and core, schematic power-good
+     - 3.50
+     - 3.30
+     - 3.78
+     - 3.22
+     - extracted blocks
    * - wake_ramp: rail 10 to 90%, us
      - 1.5 to 3.0 us
      - 2.24
      - 2.26
      - 2.38
      - 2.25
-     - extracted header and core
+     - extracted blocks
    * - func_tt: failed checks of wake, load and sleep
      - 0
      - 0
      - -
      - -
      - -
-     - extracted header and core, schematic power-good
+     - extracted blocks
    * - func: the same at every corner
      - 0
      - 0
@@ -200,37 +202,44 @@ these a figure depends on.
      - -27 to 27 mV
      - -
      - -
-     - -5.33 to 4.83 mV
+     - -3.47 to 8.28 mV
      - -
-     - schematic power-good
+     - extracted power-good block alone
    * - pg_trip_corners (stretch): the same at the other corners
      - -27 to 27 mV
-     - -4.61 to 5.70 mV
-     - -5.69 to 4.48 mV
+     - -2.76 to 8.96 mV
+     - -3.78 to 8.04 mV
      - -
-     - -3.76 to 6.67 mV
-     - schematic power-good
+     - -1.89 to 9.84 mV
+     - the same
    * - pg_trip_sigma (stretch): standard deviation of the 40 samples
      - at most 4.5 mV
-     - 2.30 mV
-     - not judged
-     - not judged
-     - not judged
-     - schematic power-good
+     - 2.12 mV
+     - 2.14 mV
+     - 2.12 mV
+     - 2.13 mV
+     - the same
+   * - pg_trip_block: pg_trip on the block alone (hood_pg.toml)
+     - -27 to 27 mV
+     - -
+     - -
+     - -3.47 to 8.28 mV
+     - -
+     - extracted power-good block alone
    * - pg_restart_false: PG_RAW over a tenth of the supply while PG_EN is low, or with the rail at 0.85 VDD
      - 0
      - 0
      - 0
      - 0
      - 0
-     - schematic power-good
+     - extracted power-good block alone
    * - header_drop: 20 mA, every segment on
      - at most 30 mV
      - -
      - 16.80 mV
      - -
      - -
-     - extracted header in the macro
+     - extracted blocks
    * - header_drop_block: the same on the header alone (hood_header.toml)
      - at most 30 mV
      - -
@@ -251,17 +260,17 @@ these a figure depends on.
      - -
      - -
      - -
-     - extracted header and core, schematic power-good, synthesised logic
+     - extracted blocks, synthesised logic
    * - sleep_tt: the whole macro asleep, uA
      - at most 0.5 uA
-     - 0.385
+     - 0.387
      - -
      - -
      - -
      - the same
    * - sleep: the same at every corner, uA
      - at most 10 uA
-     - 0.385
+     - 0.387
      - 1.034
      - 0.275
      - 9.722
@@ -272,21 +281,21 @@ these a figure depends on.
      - 0.706
      - 0.0021
      - 7.14
-     - extracted header
+     - extracted blocks
    * - clamp_leak (stretch): clamp leakage
      - at most 50 uA
      - -
      - -
      - -
      - 19.0 uA
-     - extracted core
+     - extracted core alone
    * - model_wake: model against transistors, %
      - at most 10%
-     - 0.168
-     - 1.365
-     - 0.128
-     - 1.978
-     - model against extracted header and core
+     - 0.185
+     - 1.361
+     - 0.172
+     - 1.997
+     - model against extracted blocks
    * - seq_bench: failed checks of the sequencer's bench
      - 0
      - 0
@@ -328,16 +337,15 @@ these a figure depends on.
      - -
      - -
      - -
-     - extracted header and core, schematic power-good (section 9)
+     - extracted blocks (section 9)
 
-The flow's slacks are at its own slow corner (slow Liberty, 1.08 V, 125 C, maximum RC) and fast corner (fast
-Liberty, 1.32 V, -40 C, minimum RC), each with a 5% derate, and are listed under tt because the flow runs once. The
-design gives the header 20 mV of the row's 30 mV: its devices take 16.8 mV at ss_hot (extracted), which leaves its
-metal from the VDD pin to the VDDG pin some 3 mV (section 14). pg_trip_sigma's reason asks for every corner, but a
-row with mismatch samples and no corners of its own runs at the typical corner alone, and this run judged it at tt
-only; the standard deviations of the other corners' samples (pg_trip and pg_trip_corners, same run) are 2.31 mV at
-ss_hot, 2.29 mV at ss_cold and 2.31 mV at ff_hot (section 7), figures that no row judged. Beside the rows, the
-benches print these figures at each corner, from the same run of signoff/hood.toml: the table below gives them.
+The flow's slacks are at its own slow corner (slow Liberty, 1.08 V, 125 C, maximum RC) and fast corner (fast Liberty,
+1.32 V, -40 C, minimum RC), each with a 5% derate, and are listed under tt because the flow runs once. The design gives
+the header 20 mV of the row's 30 mV: its devices take 16.8 mV at ss_hot (extracted), which leaves its metal from the VDD
+pin to the VDDG pin some 3 mV (section 14). pg_trip_sigma names the four corners, and this run judged it at each, on the
+same samples as pg_trip and pg_trip_corners (section 7). pg_trip_block runs the same trip bench on the block's
+extraction in its own configuration, and its 40 samples agree with pg_trip's within 1 uV. Beside the rows, the benches
+print these figures at each corner, from the same run of signoff/hood.toml: the table below gives them.
 
 .. list-table::
    :header-rows: 1
@@ -350,19 +358,19 @@ benches print these figures at each corner, from the same run of signoff/hood.to
      - ff_hot
    * - wake lag_max_mv: rail less N_RC
      - 152.2
-     - 86.3
+     - 83.3
      - 171.9
-     - 99.2
+     - 94.9
    * - wake vng_peak_mv: clamp gate
      - 58.1
-     - 0.38
+     - 0.36
      - 108.0
      - 1.57
    * - wake vstep_s1_mv: rail step at S1
-     - 76.4
-     - 69.0
-     - 70.0
-     - 86.1
+     - 72.6
+     - 66.0
+     - 63.9
+     - 81.9
    * - wake drop_load_mv: 20 mA in ON
      - 12.0
      - 16.8
@@ -370,9 +378,9 @@ benches print these figures at each corner, from the same run of signoff/hood.to
      - 11.4
    * - wake v_rail_en: idle rail when EN rises, mV
      - 31.3
-     - 473.5
+     - 472.7
      - 2.76
-     - 250.0
+     - 249.9
    * - wake iclamp_sleep_ua: clamp core's pin, peak as EN falls
      - 396
      - 173
@@ -380,23 +388,23 @@ benches print these figures at each corner, from the same run of signoff/hood.to
      - 561
    * - wake vng_sleep_mv: clamp gate, peak as EN falls
      - 1.23
-     - 0.98
+     - 0.99
      - 0.75
      - 2.11
    * - pg_on t_pg_on_ns: PG_EN rising to PG_RAW high, rail at 0.95 VDD
-     - 57.9
-     - 71.1
-     - 82.8
-     - 39.6
+     - 137.8
+     - 168.3
+     - 207.3
+     - 92.8
    * - pg_on i_off_na: comparator asleep, nA
-     - 0.45
-     - 1.61
-     - 0.038
+     - 0.44
+     - 1.59
+     - 0.037
      - 21.1
    * - cdm vdd_peak_v: floating VDD
      - 1.169
      - 1.439
-     - 1.233
+     - 1.232
      - 1.230
    * - tlp vrail_110ns_v
      - 1.196
@@ -410,8 +418,8 @@ benches print these figures at each corner, from the same run of signoff/hood.to
      - 111.9
 
 At ss_hot and ff_hot the header's off-state leakage holds the idle rail above 10% of the supply when EN rises
-(v_rail_en), so the ramp there is timed from EN. At ss_hot the idle rail now stands at 0.47 V, since the larger
-divider of the reworked power-good block loads it less, and the wake-up starts from there.
+(v_rail_en), so the ramp there is timed from EN. At ss_hot the idle rail stands at 0.47 V, since the power-good
+block's 1.22 Mohm divider loads it little, and the wake-up starts from there.
 
 4.1. Quiescent and sleep current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -421,7 +429,7 @@ by side and added: the analog core woken by the sequencer in d_cosim (iq_core_ua
 the kit's cells, woken alone and loaded by the core's input buffers (iq_logic_ua). The sleep bench
 (benches/sleep.sp) holds the whole macro asleep, EN low and RST_N high with the clock running, its logic synthesised
 on the kit's cells on a supply of its own, the power-good block on another, and the rail held at 0 V by a source that
-takes the header's off-state current. Both use the extracted header and core and the power-good block's schematic.
+takes the header's off-state current. Both use the extracted header, core and power-good block.
 The table below gives their figures in uA, from the CI run of section 15.
 
 .. list-table::
@@ -434,12 +442,12 @@ The table below gives their figures in uA, from the CI run of section 15.
      - ss_cold
      - ff_hot
    * - iq_ua: enabled, unloaded, in ON (row iq at tt)
-     - 5.950
+     - 5.952
      - not run
      - not run
      - not run
    * - iq_core_ua: analog core
-     - 2.620
+     - 2.621
      - not run
      - not run
      - not run
@@ -449,19 +457,19 @@ The table below gives their figures in uA, from the CI run of section 15.
      - not run
      - not run
    * - sleep_ua: whole macro asleep (rows sleep_tt and sleep)
-     - 0.385
+     - 0.387
      - 1.034
      - 0.275
      - 9.722
    * - sleep_logic_ua: sequencer on kit cells
-     - 0.327
+     - 0.328
      - 0.308
      - 0.271
      - 2.138
    * - sleep_core_ua: analog core, header and power-good block included
      - 0.059
      - 0.726
-     - 0.0033
+     - 0.0034
      - 7.584
    * - sleep_header_ua: header into the rail (row sleep_header)
      - 0.049
@@ -469,22 +477,22 @@ The table below gives their figures in uA, from the CI run of section 15.
      - 0.0021
      - 7.136
    * - sleep_pg_ua: power-good block, in nA
-     - 0.46
-     - 1.58
-     - 0.053
-     - 21.1
+     - 0.51
+     - 1.57
+     - 0.096
+     - 21.0
 
 The iq row names tt alone, where the macro draws 5.95 uA against 20 uA: the core 2.62 uA and the logic 3.33 uA. The
-logic draws 1.1 uA more in ON than before the rework, since the wake gate now drives the synchronisers' and the state
-clock gate's clock pins from VDD (section 12). The iq bench was not rerun at ss_hot, ss_cold and ff_hot on this
-power-good block: its last run there, on the earlier block at commit c5db07e, read 7.44, 6.76 and 35.2 uA, which no
-longer describe the macro. At ff_hot the clamp's own leakage alone is 19.0 uA in this run (clamp_leak); the 20 uA of
-the row is not applied there.
+logic draws 1.1 uA more in ON than it did before its wake gate was added, since the wake gate drives the synchronisers'
+and the state clock gate's clock pins from VDD (section 12). The iq bench was not rerun at ss_hot, ss_cold and ff_hot on
+the present power-good block: its last run there, on the block before its rework (schematic, commit c5db07e), read 7.44,
+6.76 and 35.2 uA, which no longer describe the macro. At ff_hot the clamp's own leakage alone is 19.0 uA in this run
+(clamp_leak); the 20 uA of the row is not applied there.
 
-Both sleep goals are rows now, and both are met: 0.385 uA against 0.5 uA at tt (sleep_tt), and 9.72 uA at worst
-against 10 uA (sleep, at ff_hot), which keeps 0.28 uA of margin. At ff_hot the header's 7.14 uA is most of it; the
-header meets its own row, at most 8 uA, at every corner. While the lane sleeps pg_en is low, so the comparator
-draws 0.46 nA at tt and 21 nA at ff_hot, and the divider hangs from the rail alone; the wake gate holds the logic's
+Both sleep goals are rows, and both are met: 0.387 uA against 0.5 uA at tt (sleep_tt), and 9.72 uA at worst against
+10 uA (sleep, at ff_hot), which keeps 0.28 uA of margin. At ff_hot the header's 7.14 uA is most of it; the header
+meets its own row, at most 8 uA, at every corner. While the lane sleeps pg_en is low, so the power-good block draws
+0.51 nA at tt and 21 nA at ff_hot, and the divider hangs from the rail alone; the wake gate holds the logic's
 clock low, and of the logic's 0.33 uA at tt, 0.31 uA is the wake gate's own clock input (design notes, section 4).
 
 5. The current-bounded wake-up
@@ -498,21 +506,21 @@ inverter pulls the clamp's gate back, so the clamp can divert at most what S0a s
 later, once the rail is past about 0.5 V, and the main segments wait until pg_raw, from the comparator that pg_en
 switches on with S0a, has held for 4 cycles, so a shorted or loaded rail never meets the 7.86 mm of main header. Each
 main segment turns on through a weak 2/2 um pull-down of its gate, a 72 ns edge at tt (the model bench's fit), so the
-rail steps by 69 to 86 mV at S1 over the four corners (vstep_s1_mv). A 90 um last stage turns a segment off within about
+rail steps by 64 to 82 mV at S1 over the four corners (vstep_s1_mv). A 90 um last stage turns a segment off within about
 a nanosecond, 0.30 ns to the start of the edge and 0.34 ns for it at tt (the same fit), so that a fault takes the header
 off the rail at once.
 
-The curves below are the wake bench at tt (wake.png, drawn by `make plots` on the extracted header and core, on the
-earlier power-good block, and not redrawn since its rework): the rail, EN and PG above, and the current into the clamp
-core's pin VDDG_ESD below. The row wake_clamp takes the peak of that current from EN to the load. During the ramp it is
-the detector's charging current and the displacement current of the core's capacitance, a few uA, with steps as S0b and
-the main segments switch; its peak, 16.6 uA at tt, comes some 20 ns after S1 turns on (the CI run). At sleep (7.5 us)
-the header's fast turn-off lifts its gates in a fraction of a nanosecond, and their overlap capacitance kicks the rail 7
-to 12 mV over the supply, where it then floats on the decap and leaks down (the wake runs' waves). The clamp core's pin
-carries that edge as displacement current, for about 0.1 ns: 173 to 561 uA over the corners, 396 uA at tt and the most
-at ff_hot (iclamp_sleep_ua), while the clamp's gate peaks at only 0.75 to 2.1 mV (vng_sleep_mv), so the clamp stays off.
-No row measures the sleep edge, since wake_clamp ends at the load; it is given here as a figure. A slower turn-off would
-cut it, at the cost of the fault's response.
+The curves below are the wake bench at tt (wake.png, drawn by `make plots` on the tree of commit c6f178e, with the
+header, the clamp core and the power-good block extracted): the rail, EN and PG above, and the current into the clamp
+core's pin VDDG_ESD below. The row wake_clamp takes the peak of that current from EN to the load. During the
+ramp it is the detector's charging current and the displacement current of the core's capacitance, a few uA, with steps
+as S0b and the main segments switch; its peak, 15.3 uA at tt, comes some 20 ns after S1 turns on (the CI run). At sleep
+(7.5 us) the header's fast turn-off lifts its gates in a fraction of a nanosecond, and their overlap capacitance kicks
+the rail 7 to 12 mV over the supply, where it then floats on the decap and leaks down (the wake runs' waves). The clamp
+core's pin carries that edge as displacement current, for about 0.1 ns: 173 to 561 uA over the corners, 396 uA at tt and
+the most at ff_hot (iclamp_sleep_ua), while the clamp's gate peaks at only 0.75 to 2.1 mV (vng_sleep_mv), so the clamp
+stays off. No row measures the sleep edge, since wake_clamp ends at the load; it is given here as a figure. A slower
+turn-off would cut it, at the cost of the fault's response.
 
 .. image:: wake.png
    :alt: Sequenced wake-up at tt: rail, EN and PG, and the current into the clamp core
@@ -523,9 +531,8 @@ cut it, at the cost of the fault's response.
 In both stress benches the lane is unpowered, the sequencer is in reset and VDD floats on 10 pF, so the pulse finds no
 path through an ideal supply. The CDM-like pulse is 100 V through 50 ohm (2 A), 200 ps rise, 5 ns; the TLP-like pulse is
 1.33 A with a 10 ns rise for 100 ns. The curves below (cdm.png, tlp.png) are these benches at tt and at ss_hot, the
-worst corner, drawn by `make plots` on the extracted clamp core and header (on the earlier power-good block, not redrawn
-since). The detector holds N_G up with the rail for the whole pulse, and the clamp carries 1.97 A (CDM) and 1.31 A (TLP)
-with its gate near its drain, at 1.4 to 1.65 V.
+worst corner, drawn by `make plots` on the same tree, the clamp core and the header extracted. The detector holds N_G up with the rail for
+the whole pulse, and the clamp carries 1.97 A (CDM) and 1.31 A (TLP) with its gate near its drain, at 1.4 to 1.65 V.
 
 .. image:: cdm.png
    :alt: Decap voltage and clamp current under the 2 A CDM-like pulse, tt and ss_hot
@@ -542,26 +549,37 @@ temperature. The core alone gives the same peaks as the macro, within 0.2 mV: 1.
 7. Power-good comparator
 ------------------------
 
-The power-good block hood_pg (spice/hood_pg.spice) holds the divider and the comparator; hood_core drives its PG_EN
-from the sequencer's pg_en through a kit buffer (sg13g2_buf_1). The divider (hood_div) is five equal rppd units of
-about 248 kohm, 1.22 Mohm, with TAP three units up (k = 3/5); it hangs from the rail alone, so it draws nothing while
-the lane sleeps. The comparator (hood_pgcmp) is a 5-T OTA, an NMOS input pair under a PMOS mirror, whose tail,
-0.77 uA at tt, is mirrored from a 2.78 Mohm rppd bias resistor; a second gain stage, a 1.5/1 um PMOS against a sink
-mirrored from the bias, and two inverters drive PG_RAW (design notes, section 2, and the notes beside each device in
-xschem/hood_pgcmp.sch). PG_EN low opens the bias switch MS, three quarters of the way down the bias resistor, and
-holds the bias node low, so the tail and the sink are off, the OTA's output high and the second stage's output low:
-PG_RAW is driven low whatever TAP is. The switch sits there so that the upper part of the resistor, held at VDD
-while asleep, lifts the bias node near its operating point at once on enable; at the foot of the resistor it made
-PG_RAW pulse high on enable with the rail under the trip (the planted fault pg_switch_at_foot, section 15).
+The power-good block hood_pg holds the divider and the comparator as one drawn cell (layout/hood_pg.tcl, section 13; its
+netlist level spice/hood_pg.spice); hood_core drives its PG_EN from the sequencer's pg_en through a kit buffer
+(sg13g2_buf_1). The divider (hood_div) is five equal rppd units of about 248 kohm, 1.22 Mohm, with TAP three units up
+(k = 3/5); it hangs from the rail alone, so it draws nothing while the lane sleeps. The comparator (hood_pgcmp) is a 5-T
+OTA, an NMOS input pair under a PMOS mirror, whose tail, 0.77 uA at tt, is mirrored from a 2.78 Mohm rppd bias resistor;
+a second gain stage, a 1.5/1 um PMOS against a sink mirrored from the bias, and two inverters drive PG_RAW (design
+notes, section 2, and the notes beside each device in xschem/hood_pgcmp.sch). PG_EN low opens the bias switch MS, three
+quarters of the way down the bias resistor, and holds the bias node low, so the tail and the sink are off, the OTA's
+output high and the second stage's output low: PG_RAW is driven low whatever TAP is. The switch sits there so that the
+upper part of the resistor, held at VDD while asleep, lifts the bias node near its operating point at once on enable; at
+the foot of the resistor it made PG_RAW pulse high on enable with the rail under the trip (design notes, section 2). A
+switch whose gate took PG_EN in place of its inverse would leave the bias resistor conducting while the lane sleeps;
+that slip is the planted fault pg_switch_gate_inverted, which sleep_tt catches (section 15).
+
+The input pair and the mirror are drawn in common centroid, D A B B A D, each device two fingers mirrored about the
+centre, between dummies of a finger's size; the divider's five units lie in one row, in one orientation, between two
+dummy units, and TAP leaves the joint of two units off every unit's body (section 13). The dummies are in the
+schematics too, tied to their rails, so that LVS matches them.
 
 The trip is untrimmed. Row pg_trip holds it to within 27 mV of 0.9 VDD over 40 mismatch samples at ss_cold, the
 corner with the least headroom, and the stretch rows pg_trip_corners and pg_trip_sigma run the same 40 samples at the
-other corners and bound their standard deviation to 4.5 mV, so that six of it stay inside 27 mV (judged at tt alone
-in this run, section 4). The restart bench pg_on (benches/pg_on.sp) holds the block asleep for 2 us and raises PG_EN
+other corners and bound their standard deviation to 4.5 mV at all four, so that six of it stay inside 27 mV. signoff
+applies the kit's mismatch to the extracted block as it would to a schematic: each sample loads the kit's mismatch
+sets with its own seed. The block's own configuration, signoff/hood_pg.toml, holds the locked row pg_trip_block, the
+same trip bench on the extracted block alone at ss_cold: mean 0.18 mV, standard deviation 2.12 mV, samples from
+-3.47 to +8.28 mV, met. The restart bench pg_on (benches/pg_on.sp) holds the block asleep for 2 us and raises PG_EN
 with the rail at 0.95 VDD, then again at 0.85 VDD; row pg_restart_false counts PG_RAW over a tenth of the supply
 while PG_EN is low or with the rail at 0.85 VDD. The table below gives the comparator's figures at each corner, from
-the CI run of section 15, all on the block's schematic: the trip bench (benches/trip.sp, the divider and the
-comparator alone, 40 mismatch samples a corner), the pg_on bench, and the model bench's block runs (section 11).
+the run of signoff/hood.toml in the CI run of section 15, all on the block's extraction: the trip bench
+(benches/trip.sp, the block alone, 40 mismatch samples a corner), the pg_on bench, and the model bench's block runs
+(section 11).
 
 .. list-table::
    :header-rows: 1
@@ -573,67 +591,85 @@ comparator alone, 40 mismatch samples a corner), the pg_on bench, and the model 
      - ss_cold
      - ff_hot
    * - trip less 0.9 VDD, mean of 40 samples, mV
-     - 0.83
-     - -0.27
-     - 0.11
-     - 1.62
-   * - its standard deviation, mV
-     - 2.30
-     - 2.31
-     - 2.29
-     - 2.31
+     - 0.84
+     - -0.07
+     - 0.18
+     - 1.69
+   * - its standard deviation, mV (row pg_trip_sigma)
+     - 2.12
+     - 2.14
+     - 2.12
+     - 2.13
    * - least and greatest sample, mV
-     - -4.61, 5.70
-     - -5.69, 4.48
-     - -5.33, 4.83
-     - -3.76, 6.67
+     - -2.76, 8.96
+     - -3.78, 8.04
+     - -3.47, 8.28
+     - -1.89, 9.84
    * - delay, rail stepped from 100 mV under the trip to 10 mV over it at TAP (trip), ns
-     - 191 to 203
-     - 221 to 233
-     - 221 to 238
-     - 164 to 171
+     - 240 to 257
+     - 288 to 308
+     - 281 to 306
+     - 206 to 217
    * - delay on the wake-up's slope at the trip (model par_t_pg_rise), ns
-     - 155.6
-     - 180.2
-     - 184.6
-     - 130.6
+     - 197.4
+     - 239.2
+     - 236.4
+     - 167.8
    * - fall, rail stepped to 50 mV under the trip (model par_t_pg_fall), ns
-     - 155.4
-     - 169.8
-     - 169.8
-     - 148.8
+     - 223.8
+     - 268.9
+     - 281.5
+     - 201.3
    * - restart, PG_EN rising to PG_RAW high (pg_on t_pg_on_ns), ns
-     - 57.9
-     - 71.1
-     - 82.8
-     - 39.6
+     - 137.8
+     - 168.3
+     - 207.3
+     - 92.8
    * - comparator asleep (pg_on i_off_na), nA
-     - 0.45
-     - 1.61
-     - 0.038
+     - 0.44
+     - 1.59
+     - 0.037
      - 21.1
    * - PG_RAW's highest asleep, and after PG_EN at 0.85 VDD (pg_on), uV
-     - 0.11, 29.7
-     - 0.35, 23.7
-     - 0.01, 24.4
-     - 13.6, 36.5
+     - 0.11, 218
+     - 0.35, 208
+     - 0.01, 186
+     - 13.6, 272
    * - in ON, rail at VDD: divider (trip), uA
      - 0.98
      - 0.79
-     - 0.80
+     - 0.81
      - 1.18
    * - in ON, rail at VDD: comparator over the 40 samples (trip), uA
-     - 1.15 to 1.32
-     - 0.91 to 1.02
-     - 0.85 to 1.00
-     - 1.55 to 1.70
+     - 1.16 to 1.31
+     - 0.92 to 1.02
+     - 0.86 to 0.99
+     - 1.55 to 1.69
 
-Every sample of every corner lies within 6.7 mV of 0.9 VDD, so the worst keeps 20.3 mV of the 27 mV window, and six
-standard deviations about each corner's mean stay inside it. Most of the delay is the lag of TAP behind the rail,
-through the divider's own capacitance and the pair's gate-drain capacitance multiplied by the OTA's gain (design
-notes, section 2). In ON the divider and the comparator draw 2.13 to 2.30 uA at tt over the samples. Asleep the
-comparator draws 21 nA at most, at ff_hot, and PG_RAW stays within 14 uV of VSS. `make plots` was not run after the
-rework, so no histogram of these samples is given.
+Every sample of every corner lies within 9.9 mV of 0.9 VDD, so the worst, +9.84 mV at ff_hot, keeps 17.2 mV of the
+27 mV window, and six standard deviations about each corner's mean stay inside it (14.5 mV at most, at ff_hot). The
+spread is skewed: at every corner the greatest sample is the same seed, sample 25, some 3.8 standard deviations over
+the mean and 5.5 to 5.6 mV over the next sample. On the block's schematic, in the run before it was drawn, the standard
+deviation at ss_cold was 2.29 mV and the worst sample -5.33 mV (design notes, section 10).
+
+The drawn block is slower than its schematic: on the wake-up's slope its delay is 168 to 239 ns over the corners,
+against 131 to 185 ns on the schematic, inside the design's 300 ns budget; its restart from PG_EN takes 93 to 207 ns,
+against 40 to 83 ns, and its fall 201 to 281 ns, against 149 to 170 ns (design notes, sections 2 and 10). The step
+of 10 mV over the trip at TAP takes 206 to 308 ns, the most at ss_hot; no row judges that delay. Most of the delay
+is the lag of TAP behind the rail, through the divider's own capacitance and the pair's gate-drain capacitance
+multiplied by the OTA's gain (design notes, section 2). Magic's extraction puts about 31 fF on each 200 um resistor
+stripe's node; whether the kit's rppd model counts that capacitance too, doubling it on TAP and the bias chain, was
+not checked, and may be part of the difference (design notes, section 10). The slower comparator costs the wake-up
+time: EN to PG is 3.78 us at worst (ss_cold), against the 5 us of wake_pg.
+
+In ON the divider and the comparator draw 2.14 to 2.29 uA at tt over the samples. Asleep the comparator draws 21 nA
+at most, at ff_hot, and PG_RAW stays within 14 uV of VSS; enabled with the rail at 0.85 VDD, under the trip, PG_RAW
+peaks at 0.19 to 0.27 mV as PG_EN rises and stays low. The histogram below (trip.png) is `make plots`'s own run of the
+trip bench at ss_cold on the extracted block, on the tree of commit c6f178e; the same seeds give the same 40 samples
+as the CI run.
+
+.. image:: trip.png
+   :alt: Histogram of the power-good trip error over 40 mismatch samples at ss_cold, extracted block
 
 8. Detector time constant and lag window
 ----------------------------------------
@@ -678,39 +714,39 @@ design's budget asks 0.2 V of it at every corner.
      - 301
    * - largest lag in the wake-up, mV
      - 152
-     - 86
+     - 83
      - 172
-     - 99
+     - 95
    * - lag window: threshold less largest lag, mV
      - 293
-     - 361
+     - 364
      - 402
-     - 202
+     - 206
    * - clamp gate's peak in the wake-up, mV
      - 58.1
-     - 0.38
+     - 0.36
      - 108.0
      - 1.57
    * - current into the clamp core, peak in the wake-up, mA
-     - 0.0166
-     - 0.0091
-     - 0.0121
-     - 0.0398
+     - 0.0153
+     - 0.0106
+     - 0.0110
+     - 0.0412
 
 From ff_hot to ss_cold the time constant spans 0.60 to 1.40 times its typical value, against the ballasts' ±10%:
 2.3 : 1, as the design review foresaw. ff_hot binds, with the shortest detector but the lowest PMOS threshold: its
-window, 301.3 less 99.2 mV, is 202 mV, inside the budget's 0.2 V by 2 mV; the budget is no row of the specification, and
-there the clamp's gate peaks at only 1.6 mV. At ss_hot the wake-up starts from the 0.47 V idle rail, and its largest lag
-is the least of the four. ss_cold lifts N_G the most, to 108 mV, where the clamp, at 0 C with its highest threshold,
-still draws next to nothing: the current into the core's pin is about 2 uA at the gate's peak, and its largest, 12 uA,
-comes at S1's step (the wake run's wave).
+window, 301.3 less 94.9 mV, is 206 mV, inside the budget's 0.2 V by 6 mV; the budget is no row of the specification,
+and there the clamp's gate peaks at only 1.6 mV. At ss_hot the wake-up starts from the 0.47 V idle rail, and its
+largest lag, 83 mV, is the least of the four. ss_cold lifts N_G the most, to 108 mV, where the clamp, at 0 C with its
+highest threshold, still draws next to nothing: the current into the core's pin is about 2 uA at the gate's peak, and
+its largest, 11 uA, comes some 20 ns after S1 turns on (the wake run's wave).
 
 9. Mode changes
 ---------------
 
 Each mode change of the whole macro runs at tt with the sequencer acting, as a row of signoff/hood.toml that counts
-its failed checks, on the extracted header and core and the power-good block's schematic. The table below gives
-each case's figures, from the CI run of section 15; every row has 0 failures.
+its failed checks, on the extracted header, core and power-good block. The table below gives each case's figures,
+from the CI run of section 15; every row has 0 failures.
 
 .. list-table::
    :header-rows: 1
@@ -728,16 +764,17 @@ each case's figures, from the CI run of section 15; every row has 0 failures.
      - rail held at 87 mV, S1 never on, TIMEOUT at 10.10 us; clamp core 0.010 mA
    * - mode_overload
      - 200 mA in ON
-     - rail 1.0607 V, 19.3 mV under 0.9 VDD, inside the trip window; pg_raw falls 246 ns after the load, FAULT
-       622 ns after it (376 ns after pg_raw falls); header 212 mA at peak, over 0.1 A for 619 ns, 121 nC
+     - rail 1.0607 V, 19.3 mV under 0.9 VDD, inside the trip window; pg_raw falls 327 ns after the load, FAULT
+       702 ns after it (374 ns after pg_raw falls); header 212 mA at peak, over 0.1 A for 699 ns, 137 nC
    * - mode_short_on
      - 0.1 ohm short in ON
-     - pg_raw falls 51 ns after the short, FAULT 422 ns after it (370 ns after pg_raw falls); header 3.82 A at
+     - pg_raw falls 108 ns after the short, FAULT 462 ns after it (353 ns after pg_raw falls); header 3.81 A at
        peak as the bench's ideal switch closes, then about 1 A (1.06 A at most in a rerun of the deck outside CI
-       on the earlier power-good block, design notes, section 9); over 0.1 A for 419 ns, 257 nC
+       with the power-good block's schematic before its rework, design notes, section 9); over 0.1 A for 459 ns,
+       281 nC
    * - mode_rewake
      - EN low in mid-ramp, high again 1 us later
-     - rail 0.766 V at the second EN; PG 2.72 us after it; clamp core 0.016 mA
+     - rail 0.766 V at the second EN; PG 2.76 us after it; clamp core 0.015 mA
    * - mode_powerup
      - VDD from 0 in 1 us and in 20 ns, RST_N and EN low
      - rail 6.6 and 6.5 mV; logic outputs under 0.19 and 0.31 V while VDD rises; header gates trail VDD by 175
@@ -751,13 +788,12 @@ inside the window as right, and no row asks for an over-current trip.
 -------------
 
 Each block's shortest bench was run once at the six crossings of the specification's ranges by `make crossings`, outside
-CI, with the clamp core and the header as their extracted layouts and the power-good block as its schematic;
-doc/crossings.rst holds every figure. It was run on the earlier power-good block and not rerun since the block's rework,
-so its figures are those of the earlier divider and comparator. The crossings are: slow devices at 1.08 V and 0 C with
-worst-case passives (x_ss_cold_lo); fast devices at 1.08 V and 105 C with best-case passives (x_ff_hot_lo); fast devices
-with worst-case passives at 1.32 V, 105 C and 0 C (x_ff_wcs_hot, x_ff_wcs_cold); slow devices with best-case passives at
-1.08 V, 105 C and 0 C (x_ss_bcs_hot, x_ss_bcs_cold). The table below gives the worst of each row over them; every row
-was met at every crossing.
+CI, with the clamp core, the header and the power-good block as their extracted layouts, on the tree of commit c6f178e;
+doc/crossings.rst holds every figure. The crossings are: slow devices at 1.08 V and 0 C with worst-case passives
+(x_ss_cold_lo); fast devices at 1.08 V and 105 C with best-case passives (x_ff_hot_lo); fast devices with worst-case
+passives at 1.32 V, 105 C and 0 C (x_ff_wcs_hot, x_ff_wcs_cold); slow devices with best-case passives at 1.08 V, 105 C
+and 0 C (x_ss_bcs_hot, x_ss_bcs_cold). The table below gives the worst of each row over them; every row was met at every
+crossing.
 
 .. list-table::
    :header-rows: 1
@@ -777,16 +813,16 @@ was met at every crossing.
      - x_ss_bcs_hot
    * - wake_clamp
      - at most 1 mA
-     - 0.044 mA
+     - 0.042 mA
      - x_ff_wcs_hot
    * - wake_pg
      - at most 5 us
-     - 3.66 us
+     - 3.78 us
      - x_ss_cold_lo
    * - wake_ramp
      - 1.5 to 3.0 us
-     - 2.10 to 2.64 us
-     - x_ss_bcs_cold to x_ff_wcs_hot
+     - 2.07 to 2.60 us
+     - x_ss_bcs_hot to x_ff_wcs_hot
    * - func
      - 0 failures
      - 0 at every crossing
@@ -799,9 +835,15 @@ was met at every crossing.
      - at most 50 uA
      - 19.3 uA
      - x_ff_wcs_hot
+   * - pg_restart_false
+     - 0 failures
+     - 0 at every crossing
+     -
 
-The largest detector lag of any wake-up, 222 mV, is at x_ff_wcs_cold, where the clamp's gate peaks at 77 mV; the
-gate's highest peak, 109 mV, is at x_ss_cold_lo.
+The largest detector lag of any wake-up, 219 mV, is at x_ff_wcs_cold, where the clamp's gate peaks at 63 mV; the
+gate's highest peak, 108 mV, is at x_ss_cold_lo. The power-good block's restart from PG_EN is 106 to 207 ns over the
+crossings (x_ss_cold_lo the slowest), and its trip without mismatch 0.1 to 2.4 mV over 0.9 VDD, with 229 to 293 ns to a
+10 mV step (pg_on and trip in the same run).
 
 11. Real-number model
 ---------------------
@@ -821,7 +863,7 @@ on the same netlists as every other bench. The extracted header runs with one se
 and S0b for the ballasts, S1 for a main segment's on-current and edges) and with every segment off, for its leakage
 and the rail's capacitance; each trickle segment's current is taken less the every-segment-off current at the same
 rail voltage, so the leakage of the segments held off beside it is counted once. The extracted clamp core runs with
-its terminals forced and on a ramp, and the divider and the comparator on a slow ramp, at the rail's slope at the
+its terminals forced and on a ramp, and the extracted power-good block on a slow ramp, at the rail's slope at the
 trip, stepped under the trip, and from PG_EN rising with the rail over the trip (benches/model/cmp_on.sp, for
 T_CMP_ON). The bench then runs the model in Icarus and the whole macro's wake-up on transistors, and holds the model's
 wake-up time, EN to pg_raw's first rise, to the transistors'. The table below gives the model's figures beside the
@@ -837,63 +879,65 @@ transistors' at each corner (model / transistors), from the signoff run of secti
      - ss_cold
      - ff_hot
    * - EN to pg_raw's first rise, us
-     - 2.662 / 2.667
-     - 2.405 / 2.438
-     - 2.905 / 2.909
-     - 2.341 / 2.388
+     - 2.708 / 2.713
+     - 2.472 / 2.506
+     - 2.962 / 2.967
+     - 2.381 / 2.430
    * - its error (model_wake), %
-     - 0.168
-     - 1.365
-     - 0.128
-     - 1.978
+     - 0.185
+     - 1.361
+     - 0.172
+     - 1.997
    * - rail 10 to 90%, us
      - 2.244 / 2.240
-     - 2.229 / 2.259
+     - 2.230 / 2.260
      - 2.384 / 2.384
      - 2.202 / 2.248
    * - EN to PG, us
-     - 3.458 / 3.459
-     - 3.218 / 3.259
-     - 3.698 / 3.699
-     - 3.138 / 3.179
+     - 3.498 / 3.499
+     - 3.258 / 3.299
+     - 3.778 / 3.779
+     - 3.178 / 3.219
    * - current into the clamp core, peak, mA
-     - 0.0118 / 0.0166
-     - 0.0077 / 0.0091
-     - 0.0098 / 0.0121
-     - 0.0353 / 0.0398
+     - 0.0112 / 0.0153
+     - 0.0074 / 0.0106
+     - 0.0089 / 0.0110
+     - 0.0343 / 0.0412
    * - largest detector lag, mV
      - 148 / 152
-     - 87 / 86
+     - 84 / 83
      - 168 / 172
-     - 91 / 99
+     - 88 / 95
    * - clamp gate's peak, mV
      - 61.5 / 58.1
-     - 0.33 / 0.38
+     - 0.32 / 0.36
      - 118.8 / 108.0
      - 1.1 / 1.6
    * - rail step at S1, mV
-     - 76.3 / 76.4
-     - 69.8 / 69.0
-     - 70.1 / 70.0
-     - 85.7 / 86.1
+     - 72.5 / 72.6
+     - 66.9 / 66.0
+     - 64.0 / 63.9
+     - 81.5 / 81.9
    * - drop at 20 mA in ON, mV
      - 12.07 / 12.05
      - 16.97 / 16.82
      - 14.05 / 13.98
      - 11.41 / 11.41
    * - idle rail when EN rises, mV
-     - 34.3 / 31.3
-     - 493 / 473
+     - 34.2 / 31.3
+     - 492 / 473
      - 2.59 / 2.76
      - 318 / 250
 
-The fit of each ballast is within 0.12% at every corner. ff_hot has the largest error, 1.98%: there the idle rail is
+The fit of each ballast is within 0.12% at every corner. ff_hot has the largest error, 2.00%: there the idle rail is
 the balance of two exponential leakages, the header's and the clamp's, and the model's stands at 318 mV against
-250 mV on transistors, so its wake-up runs 47 ns ahead. ss_hot follows, 1.37%, where the model's idle rail stands
-at 493 against 473 mV and its wake-up runs 33 ns ahead. The comparator's fitted delays, par_t_pg_rise and
-par_t_pg_fall, are in the table of section 7; its fitted restart, par_t_cmp_on, is 57.8, 71.1, 82.8 and 39.6 ns at
-tt, ss_hot, ss_cold and ff_hot, within 0.03 ns of pg_on's t_pg_on_ns (all on the comparator's schematic). The bench
-takes 56 to 73 s a corner, most of it the transistors' wake-up.
+250 mV on transistors, so its wake-up runs 49 ns ahead. ss_hot follows, 1.36%, where the model's idle rail stands
+at 492 against 473 mV and its wake-up runs 34 ns ahead. The comparator's fitted delays, par_t_pg_rise and
+par_t_pg_fall, are in the table of section 7; its fitted restart, par_t_cmp_on, is 137.7, 168.1, 207.2 and 92.7 ns
+at tt, ss_hot, ss_cold and ff_hot, within 0.2 ns of pg_on's t_pg_on_ns (all on the extracted block). The model's
+typical defaults in model/hood_rnm.sv are refitted to the drawn block, and agree with this run's fit at tt: R_DIV
+1.2215 Mohm, V_OS 0.739 mV at TAP, T_PG_RISE 197.4 ns, T_PG_FALL 223.8 ns and T_CMP_ON 137.7 ns. The bench takes 84
+to 157 s a corner, most of it the transistors' wake-up.
 
 The compared time is EN to pg_raw, not EN to PG, since EN to PG adds the sequencer's fixed counts, which would agree
 whatever the analog parameters. The model does not hold where the rail goes below VSS: it has no junction to VSS, so
@@ -911,7 +955,7 @@ between, so its clock carries whole high phases only, its first rise is CLK's fi
 comes on the third clock edge after EN. While the lane sleeps it holds that clock low, so the run flops, the pg_raw
 synchroniser and the state's clock gate stop. The state, filter and output flops sit behind that second clock gate,
 which shuts in ON while pg_raw is high and opens on the first low sample. The logic draws 3.33 uA idle in ON (iq,
-tt), since the wake gate drives the synchronisers' and the state gate's clock pins from VDD, and 0.327 uA asleep at
+tt), since the wake gate drives the synchronisers' and the state gate's clock pins from VDD, and 0.328 uA asleep at
 tt and 2.14 uA at ff_hot (sleep).
 
 Two command benches of signoff/hood.toml judge it once, at tt. seqtb runs a self-checking SystemVerilog bench
@@ -955,10 +999,11 @@ The state gate's enable is timed by the kit cell's own setup and hold arcs, and 
 inverted clock. The flow's LEF, GDS and database stay in the build folder (build/flow by `make flow`); the flow's own
 LVS is not run, since it fails as installed.
 
-seqtb runs the model at its typical defaults, and those (model/hood_rnm.sv) were not refitted after the power-good
-rework: its comparator keeps the earlier block's divider, offset and delays, and a restart of 200 ns where the fit
-gives 57.8 ns at tt (section 11). The model's cases, rewake_model among them, therefore time pg_raw on those
-defaults, not on the reworked comparator's fit.
+seqtb runs the model at its typical defaults (model/hood_rnm.sv), which are refitted to the drawn power-good block:
+its comparator's divider, offset, rise and fall delays are the model bench's fit at tt (section 11). Its restart alone
+is the bench's own, 200 ns in place of the fitted 137.7 ns, so that rewake_model can time it: the case read 200.00 ns
+from PG_EN to pg_raw. The chatter case on the model, chatter_model, was changed for the slower comparator, whose
+output holds for its rise and fall delays, some 200 ns at tt (design notes, section 10).
 
 The bench's cases are these; each names what it checks when it fails:
 
@@ -978,8 +1023,12 @@ The bench's cases are these; each names what it checks when it fails:
 - load_ramp: 20 mA from mid-ramp, on the model: S1 never on, TIMEOUT at the deadline.
 - short_in_on, overload_in_on: a short and a 500 mA overload in ON, on the model: FAULT on exactly the 8th low
   sample, every segment off, TIMEOUT held until EN falls.
-- chatter_model, chatter_runs, chatter_random: pg_raw chattering around the trip, from the model and driven
-  directly: S1 only after 4 consecutive high samples, FAULT only after 8 consecutive low ones.
+- chatter_model: on the model, in ON a load that moves the rail 20 mV either side of the trip in halves of 260 ns
+  (some 6 samples, inside the loss filter) and then holds it under the trip for 910 ns of every 988 ns; on the
+  trickle ramp a load switched on 40 mV over the trip and off 40 mV under it, whose first pg_raw run takes the
+  sequencer to S1: every S1 and FAULT judged against the samples.
+- chatter_runs, chatter_random: pg_raw driven directly, in runs and at random: S1 only after 4 consecutive high
+  samples, FAULT only after 8 consecutive low ones.
 - pg_en_states: pg_en in each state: low asleep and in OFF, high from S0a in every state to ON and in FAULT (by loss
   and by the deadline), one rise a wake-up, cleared at once by EN or RST_N low.
 - en_toggle_states, rst_low_states: EN low for 4 cycles, or RST_N low for 11, in each state with the clock running:
@@ -998,11 +1047,12 @@ The bench's cases are these; each names what it checks when it fails:
 13. Layout
 ----------
 
-Both blocks are drawn in Magic with the kit's device generators, extracted with their capacitance, and signed off
-by their own configurations in the CI run of section 15: zero DRC errors and an LVS match against their
-schematics. The project's own rule script gives no wide-metal spacing error on either, and LU.b at worst 5.1 um on
-the core and 7.7 um on the header, against 20 um (`make rules`). The pictures below are drawn by KLayout from the GDS
-(`make layout-png`).
+Three blocks are drawn in Magic with the kit's device generators, extracted with their capacitance, and signed off by
+their own configurations in the CI run of section 15: zero DRC errors and an LVS match against their schematics. The
+project's own rule script gives no wide-metal spacing error on any of them, and LU.b at worst 5.1 um on the core,
+7.7 um on the header and 11.6 um on the power-good block, against 20 um (`make rules`). The sequencer's routed layout
+stays in the flow's build folder (section 12), and the whole macro is not drawn yet. The pictures below are drawn by
+KLayout from the GDS (`make layout-png`).
 
 The clamp core (layout/hood_esd.tcl, 83 x 75 um, 6232 um²) has the three MIM units of the detector at the top, the
 trigger below them, and the finger array of the clamp, 8 x 375 um at L = 0.13 um, at the bottom, inside a ptap guard
@@ -1057,81 +1107,107 @@ metal its share.
 .. image:: hood_header_layout.png
    :alt: Layout of the header
 
+The power-good block (layout/hood_pg.tcl, 52.8 x 244.0 um, 12882 um²) is one cell, its height set by the bias
+resistor's 200 um stripes. From the bottom: the substrate tie, the NMOS gate channel, the NMOS row, the drain
+channels, the PMOS row, its gate channel, the n-well tie, a resistor channel and the resistor row, the bias
+resistor's two parts at the left and the divider at the right. Each channel holds one Metal3 track a net, every
+terminal drops to its track on a Metal2 stub, and the tracks of a net meet on a Metal4 riser placed among its
+terminals; the six pins are the risers' lower ends at the bottom edge. The input pair and the mirror are drawn
+D A B B A D, each device two fingers mirrored about the centre, between dummies of a finger's size. The divider is a
+row of a dummy unit, the five units in one orientation and a dummy unit, with TAP leaving the joint of two units
+downwards, off every unit's body. Bent resistors are drawn as straight kit stripes 0.8 um apart, joined end to end on
+Metal2 (design notes, section 10). Its extraction holds 1177 fF of wiring and is simulated as Magic gives it, each
+transistor a single finger (signoff/hood_pg.toml: 31 devices and 6 ports match).
+
+.. image:: hood_pg_layout.png
+   :alt: Layout of the power-good block
+
 14. Limits of these figures
 ---------------------------
 
 Five limits apply to the figures in this datasheet.
 
-- ngspice models only active-MOS conduction, with no snapback or breakdown. The stress figures hold only while the
-  clamp carries the pulse as an ordinary MOSFET; what the rail does if a junction breaks down or a parasitic bipolar
-  snaps back is not simulated. The peaks, 1.4 to 1.65 V, stay well under the sg13_lv devices' breakdown, but that
-  margin is not shown by a simulation.
-- The stress voltages lie beyond the range over which the sg13_lv models are fitted. Under the pulses the clamp and
-  the trigger see up to 1.65 V at 2 A, past the 1.2 V nominal supply and the currents the models were fitted to.
-- Extraction adds no metal resistance. The extracted blocks carry their capacitance only, and their metal is
-  estimated by hand from the drawn layouts with the kit's sheet and cut values (design notes, sections 6 and 9). The
-  core's rail and ground metal, about 77 mohm, adds some 0.15 V at 2 A (0.29 V with the kit's high values), which
-  would put the worst decap peak near 1.94 V against 2.8 V. The header's, VDD pin to VDDG pin, is about 30 mohm
-  typical and 52 mohm with the kit's high values (38 and 67 mohm at 105 C), which adds 0.76 to 1.35 mV at 20 mA and
-  105 C: the header would drop 17.6 to 18.2 mV at ss_hot, inside the 20 mV it is given.
+- ngspice models only active-MOS conduction, with no snapback or breakdown. The stress figures hold only while the clamp
+  carries the pulse as an ordinary MOSFET; what the rail does if a junction breaks down or a parasitic bipolar snaps
+  back is not simulated. The peaks, 1.4 to 1.65 V, stay well under the sg13_lv devices' breakdown, but that margin is
+  not shown by a simulation.
+- The stress voltages lie beyond the range over which the sg13_lv models are fitted. Under the pulses the clamp and the
+  trigger see up to 1.65 V at 2 A, past the 1.2 V nominal supply and the currents the models were fitted to.
+- Extraction adds no metal resistance. The extracted blocks carry their capacitance only, and the core's and the
+  header's metal is estimated by hand from the drawn layouts with the kit's sheet and cut values (design notes, sections
+  6 and 9). The core's rail and ground metal, about 77 mohm, adds some 0.15 V at 2 A (0.29 V with the kit's high
+  values), which would put the worst decap peak near 1.94 V against 2.8 V. The header's, VDD pin to VDDG pin, is about
+  30 mohm typical and 52 mohm with the kit's high values (38 and 67 mohm at 105 C), which adds 0.76 to 1.35 mV at 20 mA
+  and 105 C: the header would drop 17.6 to 18.2 mV at ss_hot, inside the 20 mV it is given. The power-good block's metal
+  resistance is not estimated. Its extraction holds the capacitance of its own routes, TAP's among them, but its routes
+  to VREF and to the sequencer come only with the macro's layout, and no bench simulates them (design notes, section
+  10).
 - The kit gives only DC current densities (11 years at 105 C) and none for a pulse. A rail short in ON passes the
-  header's current until FAULT, 257 nC over 419 ns in mode_short_on, whose 3.82 A peak comes as the bench's ideal
-  switch closes, and then about 1 A (1.06 A at most and the spike some 2 ps long in the rerun of section 9, on the
-  earlier power-good block). At the 2 A that the design notes take for that current, the header's
-  TopMetal1 straps reach up to 18.1 mA/um and its TopMetal2 plates 31 mA/um, over the kit's DC figures of 15 and 16
-  mA/um; at the 20 mA load every piece is under about 1% of its figure. The straps are kept as drawn.
-- Every offset is untrimmed. The comparator's trip, VREF's divider ratio and the detector's thresholds are as drawn;
-  the trip's spread is the mismatch run of section 7.
+  header's current until FAULT, 281 nC over 459 ns in mode_short_on, whose 3.81 A peak comes as the bench's ideal switch
+  closes, and then about 1 A (1.06 A at most and the spike some 2 ps long in the rerun of section 9, with the power-good
+  block's schematic before its rework). At the 2 A that the design notes take for that current, the header's TopMetal1
+  straps reach up to 18.1 mA/um and its TopMetal2 plates 31 mA/um, over the kit's DC figures of 15 and 16 mA/um; at the
+  20 mA load every piece is under about 1% of its figure. The straps are kept as drawn.
+- Every offset is untrimmed. The comparator's trip, VREF's divider ratio and the detector's thresholds are as drawn; the
+  trip's spread is the mismatch run of section 7.
 
 15. Runs
 --------
 
 Every figure above names its source: the model, a schematic, or an extracted layout (in the runs of signoff/hood.toml,
-the clamp core and the header extracted and the power-good block as its schematic with estimated wire loads). They
-come from these runs:
+the clamp core, the header and the power-good block are their extracted layouts). They come from these runs:
 
-- CI on a clean clone at commit 13ca559 (`bash .ci/run`, empty HOME; 461 s on 8 cores). `make test` runs the
-  project's rule script and `signoff run` on the three configurations side by side.
+- CI on a clean clone at commit c6f178e (`bash .ci/run`, empty HOME; 575 s on 8 cores). `make test` runs the
+  project's rule script and `signoff run` on the four configurations side by side.
 
-  - signoff/hood.toml: every row of section 4 but cdm_core, header_drop_block and s0a_current, the figures beside
-    them, iq at tt and the sleep figures at every corner (section 4.1), the wake-up of section 5, the comparator's
-    figures of section 7, the detector's figures of section 8, the mode changes of section 9, the model's figures of
-    section 11 and the sequencer's of section 12. Verdict SIGNOFF PASS hood: 28 of 28 rows met, the stretch rows
-    clamp_leak, pg_trip_corners and pg_trip_sigma met (pg_trip_sigma at tt alone, section 4), 3 of 3 faults caught.
+  - signoff/hood.toml: every row of section 4 but cdm_core, header_drop_block, s0a_current and pg_trip_block, the
+    figures beside them, iq at tt and the sleep figures at every corner (section 4.1), the wake-up of section 5, the
+    comparator's figures of section 7, the detector's figures of section 8, the mode changes of section 9, the model's
+    figures of section 11 and the sequencer's of section 12. Verdict SIGNOFF PASS hood: 28 of 28 rows met, the
+    stretch rows clamp_leak, pg_trip_corners and pg_trip_sigma met (pg_trip_sigma at the four corners), 3 of 3 faults
+    caught.
   - signoff/hood_esd.toml: cdm_core at the four corners (section 6), and the core's DRC and LVS (section 13). Verdict
     SIGNOFF PASS hood_esd, 1 of 1 fault caught.
   - signoff/hood_header.toml: header_drop_block and s0a_current, and the header's DRC and LVS (section 13). Verdict
     SIGNOFF PASS hood_header, 2 of 2 faults caught.
-  - `make rules`: LU.b and wide-metal spacing of both drawn blocks (section 13).
+  - signoff/hood_pg.toml: pg_trip_block at ss_cold on the extracted block with its mismatch (section 7), and the
+    block's DRC and LVS (section 13). Verdict SIGNOFF PASS hood_pg, 1 of 1 fault caught.
+  - `make rules`: LU.b and wide-metal spacing of the three drawn blocks (section 13).
 
-  signoff/pending lists what is not built yet: the power-good block and the whole macro are not drawn, so the rows
-  that would judge them on their own layouts, pg_trip_block and cdm_macro, are not run.
+  signoff/pending lists what is not built yet: the whole macro is not drawn, so the row that would judge it on its
+  own layout, cdm_macro, is not run.
 
-- The planted faults of that run, six in all, each a patch that signoff's fault check applies to a copy of the
-  project; a fault in the drawn header patches its layout script and its schematic together, and its build redraws
-  and re-extracts it. Every one was caught:
+- The planted faults of that run, seven in all, each a patch that signoff's fault check applies to a copy of the
+  project; a fault in a drawn block patches its layout script, and its schematic too where the slip would be in
+  both, and its build redraws the block. Every one was caught:
 
-  - header_well_on_rail (hood.toml): the main segments' n-well tied to the gated rail; mode_short counts 4 failures.
+  - header_well_on_rail (hood.toml): the main segments' n-well tied to the gated rail, in the header's layout script
+    and schematic; mode_short counts 4 failures.
   - seq_loss_filter_short (hood.toml): the sequencer's loss filter faults on the 7th low sample; seq_bench counts
     18 failures.
-  - pg_switch_at_foot (hood.toml): the comparator's bias switch at the foot of the bias resistor; with the rail at
-    0.85 VDD, under the trip, PG_RAW pulses to the supply on enable (1.08 V at ss_hot, 1.32 V at ff_hot), and
-    pg_restart_false counts a failure at ss_hot and at ff_hot.
+  - pg_switch_gate_inverted (hood.toml): the comparator's bias switch with its gate on PG_EN in place of its
+    inverse, in the power-good block's layout script and schematic; the bias resistor conducts while the lane
+    sleeps, and sleep_tt reads 0.732 uA at tt, over 0.5 uA.
   - clamp_row_off_gate_bus (hood_esd.toml): one row of clamp fingers left off the gate bus; LVS fails.
   - header_gate_off_driver (hood_header.toml): one main segment's gate spine stopped short of its driver; LVS fails.
   - trickle_ballast_half (hood_header.toml): S0a's ballast drawn at half its length; s0a_current reads 0.85 to
     1.34 mA, over 0.8 mA at every corner.
+  - pg_tap_wrong_unit (hood_pg.toml): the divider's TAP drawn one unit down, in the layout script alone; LVS fails,
+    the divider's resistors differing in length from the schematic's.
 
-- `signoff sim signoff/hood.toml iq --corner ff_hot,ss_hot,ss_cold`, outside CI, at commit c5db07e, on the earlier
-  power-good block: iq at the other corners, quoted in section 4.1 only as that block's figures; not rerun since.
-- `make crossings`, outside CI, on the earlier power-good block and not rerun since: section 10 (doc/crossings.rst
-  names its run).
+- `signoff sim signoff/hood.toml iq --corner ff_hot,ss_hot,ss_cold`, outside CI, at commit c5db07e, on the power-good
+  block's schematic before its rework: iq at the other corners, quoted in section 4.1 only as that block's figures; not
+  rerun since.
+- `make crossings`, outside CI, on the tree of commit c6f178e with the three blocks extracted: section 10
+  (doc/crossings.rst names its run).
 - `make header-l`, outside CI: the channel-length table of section 13.
-- `make plots`, outside CI, on the earlier power-good block and not rerun since: the curves of sections 5 and 6 from
-  its own runs of the wake, cdm and tlp benches by `signoff sim` at tt and ss_hot, on the extracted header and core.
-  It installs gnuplot from Debian when it is missing.
+- `make plots`, outside CI, on the tree of commit c6f178e with the three blocks extracted: the curves of sections 5
+  to 7 from its own runs of the wake, cdm and tlp benches by `signoff sim` at tt and ss_hot and of the trip bench at
+  ss_cold. It installs gnuplot from Debian when it is missing.
 - `make layout-png`: the layout pictures of section 13.
-- A rerun of the mode_short_on deck outside CI on the earlier power-good block, with the gate of S1 saved (design
-  notes, section 9): the header's current after the short's first picoseconds, in sections 9 and 14.
+- A rerun of the mode_short_on deck outside CI with the power-good block's schematic before its rework, with the gate of
+  S1 saved (design notes, section 9): the header's current after the short's first picoseconds, in sections 9 and 14.
 - The design notes, sections 2 and 4: the comparator's design figures in section 7 and the wake gate's share of the
-  logic's sleep current in section 4.1; sections 6 and 9: the hand estimates of the drawn blocks' metal in section 14.
+  logic's sleep current in section 4.1; sections 6 and 9: the hand estimates of the core's and the header's metal in
+  section 14; section 10: the power-good block's figures on its schematic, its delay budget and the open question of its
+  resistors' capacitance, in section 7.

@@ -77,7 +77,7 @@ set w [wave $run wake tt {v(en) v(vddg) v(pg) i(vprobe)}]
 set plots $style
 append plots "
 set output '[file join $out wake.png]'
-set multiplot layout 2,1 title 'Sequenced wake-up at tt (extracted header and clamp core, the rest schematic)'
+set multiplot layout 2,1 title 'Sequenced wake-up at tt (extracted header, clamp core and power-good block)'
 set ylabel 'V'
 set xrange \[0:8\]
 plot '$w' using (\$1*1e6):[col $w v(vddg)] with lines lw 2 title 'VDDG', \\
@@ -98,7 +98,7 @@ foreach {bench title span scale unit rail} {
     set sh [wave $run $bench ss_hot [list $rail i(vprobe)]]
     append plots "
 set output '[file join $out $bench.png]'
-set multiplot layout 2,1 title '$title (extracted clamp core)'
+set multiplot layout 2,1 title '$title (extracted clamp core and header)'
 unset xlabel
 set xrange \[0:$span\]
 set ylabel '[expr {$bench eq "cdm" ? "decap (V)" : "rail (V)"}]'
@@ -123,7 +123,7 @@ foreach error $errors { dict incr bins [expr {int(floor($error))}] }
 set tallest [tcl::mathfunc::max {*}[dict values $bins]]
 append plots "
 set output '[file join $out trip.png]'
-set title 'Power-good trip less 0.9 VDD, [llength $errors] mismatch samples at ss\\_cold (schematic)'
+set title 'Power-good trip less 0.9 VDD, [llength $errors] mismatch samples at ss\\_cold (extracted power-good block)'
 set xlabel 'trip error (mV)'
 set ylabel 'samples'
 set xrange \[-30:30\]

@@ -1007,27 +1007,38 @@ module hood_seq_tb #(
         end_case();
     endtask
 
-    // EN low in each state and high again: the lane back to sleep, its clock stopped, and a clean wake after
-    task automatic case_en_toggle_states;
+    // EN or RST_N low in each state for hold cycles and high again: every output and PG_EN off at once and held off,
+    // then S0a within 3 cycles and PG. what names the input, for the messages.
+    task automatic clear_in_each_state(input bit by_rst, input int hold, input string what);
         bit ok;
-        begin_case("en_toggle_states", {"EN low for 4 cycles in each state, clock running: every output and ",
-                   "PG_EN off at once, the run synchroniser clear and its clock stopped; EN high again: S0a within 3 ",
-                   "cycles, then PG"});
+        string after;
+        if (by_rst) after = "PG after the release";
+        else        after = "PG after the new wake";
         for (int st = S_OFF; st <= S_FAULT; st++) begin
             where = name_of(st);
             sleep(3);
             wake_direct(st, ok);
             if (!ok) continue;
             step(2);
-            en = 1'b0;
+            if (by_rst) rst_n = 1'b0;
+            else        en = 1'b0;
             #1;
-            check(outs === O_OFF && pg_en === 1'b0, "an output or PG_EN on after EN fell");
-            check_still(3, "with EN low");
-            en = 1'b1;
+            check(outs === O_OFF && pg_en === 1'b0, {"an output or PG_EN on after ", what, " fell"});
+            check_still(hold, {"with ", what, " low"});
+            if (by_rst) rst_n = 1'b1;
+            else        en = 1'b1;
             pg_drive = 1'b1;
-            wait_outs(O_RAMP, 3, "S0a within 3 cycles of EN", ok);
-            if (ok) wait_outs(O_ON, N_S0B + N_HOLD + 3 * N_STEP + 4, "PG after the new wake", ok);
+            wait_outs(O_RAMP, 3, {"S0a within 3 cycles of ", what}, ok);
+            if (ok) wait_outs(O_ON, N_S0B + N_HOLD + 3 * N_STEP + 4, after, ok);
         end
+    endtask
+
+    // EN low in each state and high again: the lane back to sleep, its clock stopped, and a clean wake after
+    task automatic case_en_toggle_states;
+        begin_case("en_toggle_states", {"EN low for 4 cycles in each state, clock running: every output and ",
+                   "PG_EN off at once, the run synchroniser clear and its clock stopped; EN high again: S0a within 3 ",
+                   "cycles, then PG"});
+        clear_in_each_state(1'b0, 3, "EN");
         sleep(3);
         end_case();
     endtask
@@ -1133,25 +1144,10 @@ module hood_seq_tb #(
 
     // R3 with the clock stopped asleep: RST_N held low in each state
     task automatic case_rst_low_states;
-        bit ok;
         begin_case("rst_low_states", {"RST_N low for 11 cycles in each state with EN high, clock running: every ",
                    "output and PG_EN off at once and held off, the run synchroniser clear and its clock stopped; ",
                    "RST_N released: S0a within 3 cycles, then PG"});
-        for (int st = S_OFF; st <= S_FAULT; st++) begin
-            where = name_of(st);
-            sleep(3);
-            wake_direct(st, ok);
-            if (!ok) continue;
-            step(2);
-            rst_n = 1'b0;
-            #1;
-            check(outs === O_OFF && pg_en === 1'b0, "an output or PG_EN on after RST_N fell");
-            check_still(10, "with RST_N low");
-            rst_n = 1'b1;
-            pg_drive = 1'b1;
-            wait_outs(O_RAMP, 3, "S0a within 3 cycles of RST_N", ok);
-            if (ok) wait_outs(O_ON, N_S0B + N_HOLD + 3 * N_STEP + 4, "PG after the release", ok);
-        end
+        clear_in_each_state(1'b1, 10, "RST_N");
         sleep(3);
         end_case();
     endtask

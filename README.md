@@ -36,7 +36,7 @@ the header's fingers merged). The sequencer's routed layout and the whole macro 
 | hood_clamp | xschem/hood_clamp.sch | clamp NMOS, 8 x 375 um at L = 0.13 um, two half rows either side of the gate spine |
 | hood_div | xschem/hood_div.sch | five equal 248 kohm rppd units, 1.22 Mohm, tap after three |
 | hood_pgcmp | xschem/hood_pgcmp.sch | 5-T OTA with rppd-referenced tail (0.77 uA at tt), second gain stage and buffer; PG_EN low switches the bias off and holds PG_RAW low |
-| hood_pg | spice/hood_pg.spice, layout/hood_pg.tcl | the power-good block: divider and comparator as one cell, with dummies for matching; drawn, 52.8 x 244.4 um |
+| hood_pg | spice/hood_pg.spice, layout/hood_pg.tcl | the power-good block: divider and comparator as one cell, with dummies for matching; drawn, 52.8 x 244.0 um |
 | hood_header | spice/hood_header.spice, layout/hood_header.tcl | trickle cell and three main segments, 7.86 mm in all; drawn, 147.7 x 105.2 um |
 | hood_esd | spice/hood_esd.spice, layout/hood_esd.tcl | clamp core: detector, inverter, clamp; drawn, 83 x 75 um |
 | hood_core, hood | spice/hood.spice | the analog core with its kit buffers, and the macro with the sequencer |
@@ -166,10 +166,11 @@ failures.
 
 Each block's shortest bench was run once at the six crossings of the specification's ranges (slow and cold; fast
 and hot at low supply; fast devices with slow passives, hot and cold; slow devices with fast passives, hot and cold)
-by `make crossings`, outside CI, on the drawn header and core. Every row those benches measure was met at every
-crossing; doc/crossings.rst holds every figure. The worst were cdm_peak 1.651 V and tlp_peak 1.444 V (ss, 1.08 V,
-105 C, bcs), header_drop 16.80 mV (the same), wake_clamp 0.044 mA (ff, 1.32 V, 105 C, wcs), wake_pg 3.66 us (ss,
-1.08 V, 0 C, wcs), wake_ramp 2.10 to 2.64 us, and lag_max_mv 222 (ff, 1.32 V, 0 C, wcs), where N_G peaks at 77 mV.
+by `make crossings`, outside CI, on the three drawn blocks at commit c6f178e's tree. Every row those benches measure
+was met at every crossing; doc/crossings.rst holds every figure. The worst were cdm_peak 1.651 V and tlp_peak 1.444 V
+(ss, 1.08 V, 105 C, bcs), header_drop 16.80 mV (the same), wake_clamp 0.042 mA (ff, 1.32 V, 105 C, wcs), wake_pg
+3.78 us (ss, 1.08 V, 0 C, wcs), wake_ramp 2.07 to 2.60 us, and lag_max_mv 219 (ff, 1.32 V, 0 C, wcs), where N_G peaks
+at 63 mV; pg_restart_false is 0 at every crossing.
 
 ### 2.3 Planted faults
 

@@ -443,7 +443,7 @@ diodes, and the gates of S1 to S3 sagging to 0.95 V), against 0 on the clean tre
 ## 10. Power-good block drawn
 
 **The block and its matching.** layout/hood_pg.tcl draws the divider and the comparator as one cell, hood_pg, in
-Magic with the kit's generators: 52.8 x 244.4 um, its height set by the bias resistor's 200 um stripes. From the
+Magic with the kit's generators: 52.8 x 244.0 um, its height set by the bias resistor's 200 um stripes. From the
 bottom: the substrate tie, the NMOS gate channel, the NMOS row, the drain channels, the PMOS row, its gate channel,
 the n-well tie, a resistor channel and the resistor row (the bias resistor's two parts, then the divider). Each
 channel holds one Metal3 track a net, every terminal drops to its track on a Metal2 stub, and the tracks of a net meet
