@@ -15,7 +15,7 @@ NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 .PHONY: all netlists cosim syn layout extract layout-png rules sim test tests schematics-check signoff crossings \
         plots seqtb flow clean
 
-all: netlists cosim syn layout extract header-layout header-extract pg-layout pg-extract
+all: netlists cosim syn layout extract header-layout header-extract pg-layout
 
 # Leaf netlists
 # xschem comments out the top cell's .subckt lines; they are restored so that the file can be included as it is.
@@ -53,17 +53,18 @@ $(BUILD)/syn/hood_seq.v: rtl/hood_seq.sv flow/synth.tcl
 $(BUILD)/syn/hood_seq.spice: $(BUILD)/syn/hood_seq.v flow/spice_netlist.tcl
 	PDK_ROOT=$(PDK_ROOT) tclsh flow/spice_netlist.tcl $< $@
 
-# Clamp core layout, drawn in Magic
+# The drawn blocks, each drawn in Magic by its script in layout/ with the helpers they share
 # Magic exits 0 when its script fails, so the GDS is removed first and must exist afterwards.
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(BUILD)/layout/hood_esd.gds
-
-$(BUILD)/layout/hood_esd.gds: layout/hood_esd.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	test -s $@
+
+# Clamp core layout
+layout: $(BUILD)/layout/hood_esd.gds
 
 # Its extraction, with the fingers merged into multi-finger devices for the whole-macro benches
 extract: $(BUILD)/extracted/hood_esd_merged.spice
@@ -78,33 +79,16 @@ $(BUILD)/extracted/hood_esd_merged.spice: $(BUILD)/layout/hood_esd.gds $(NETLIST
 
 header-layout: $(BUILD)/layout/hood_header.gds
 
-$(BUILD)/layout/hood_header.gds: layout/hood_header.tcl
-	@mkdir -p $(@D)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/hood_header.log 2>&1
-	test -s $@
-
 header-extract: $(BUILD)/extracted/hood_header_merged.spice
 
 $(BUILD)/extracted/hood_header_merged.spice: $(BUILD)/layout/hood_header.gds $(NETLISTS) layout/merge_fingers.tcl
 	signoff extract -D merged= signoff/hood_header.toml hood_header
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/hood_header.spice $@
 
-# Power-good block layout, drawn in Magic, and its extraction (single fingers: Magic's netlist as it is)
-.PHONY: pg-layout pg-extract
+# Power-good block layout. Its single fingers need no merging, so signoff extracts the layout itself in each run.
+.PHONY: pg-layout
 
 pg-layout: $(BUILD)/layout/hood_pg.gds
-
-$(BUILD)/layout/hood_pg.gds: layout/hood_pg.tcl
-	@mkdir -p $(@D)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/hood_pg.log 2>&1
-	test -s $@
-
-pg-extract: $(BUILD)/extracted/hood_pg.spice
-
-$(BUILD)/extracted/hood_pg.spice: $(BUILD)/layout/hood_pg.gds $(NETLISTS)
-	signoff extract signoff/hood_pg.toml hood_pg
 
 # Pictures of the drawn core, header and power-good block, by KLayout
 layout-png: $(BUILD)/layout/hood_esd.gds $(BUILD)/layout/hood_header.gds $(BUILD)/layout/hood_pg.gds layout/plot.py

@@ -465,6 +465,17 @@ restart from PG_EN is 93 to 207 ns (ss_cold the slowest) against 40 to 83 ns, an
 stripe's node; whether the kit's rppd model counts that capacitance too, doubling it on TAP and the bias chain, was
 not checked, and may be part of the difference.
 
+**On the extraction the restart does not start from the shared charge.** The pg_on deck of the CI run at commit
+3db536c, rerun at ss_cold outside CI with the comparator's inner nodes saved, shows why the restart takes 207 ns there
+against 83 ns on the schematic: as PG_EN rises, its inverse enb falls 1.08 V in a fraction of a nanosecond and kicks
+the bias node nb to -0.15 V, which then recharges through the lower bias resistor, crossing 0 V 29 ns later and
+0.33 V about 140 ns after the edge; the OTA's output then falls and PG_RAW rises 207 ns after PG_EN. The charge that
+the upper resistor holds no longer brings nb near its operating point at once. enb and nb run on neighbouring Metal3
+tracks in both NMOS channels: with VSS between them (a trial, outside CI, DRC and LVS still clean) the restart fell
+to 191 ns at ss_cold and 128, 156 and 87 ns at tt, ss_hot and ff_hot. The trial was not taken into the drawing here,
+since every figure of this tree's runs would move with it; it is the first change for the block's next drawing,
+with MO's overlap to nb the next to look at. No row judges the restart; the sequencer gives it over 1 us.
+
 **Magic's bent rppd extracted as one short resistor.** A bent resistor from the generator extracted as one device
 with both ends on one node (w 0.25 um, l 0.96 mm), so LVS found no rppd. Bent resistors are drawn as straight kit
 stripes 0.8 um apart, joined end to end on Metal2, which LVS matches against the schematic's bent units.
