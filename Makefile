@@ -13,9 +13,9 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists cosim syn layout extract layout-png rules sim test tests schematics-check signoff crossings \
-        plots seqtb flow clean
+        plots seqtb flow macro clean
 
-all: netlists cosim syn layout extract header-layout header-extract pg-layout
+all: netlists cosim syn layout extract header-layout header-extract pg-layout macro
 
 # Leaf netlists
 # xschem comments out the top cell's .subckt lines; they are restored so that the file can be included as it is.
@@ -90,17 +90,56 @@ $(BUILD)/extracted/hood_header_merged.spice: $(BUILD)/layout/hood_header.gds $(N
 
 pg-layout: $(BUILD)/layout/hood_pg.gds
 
-# Pictures of the drawn core, header and power-good block, by KLayout
-layout-png: $(BUILD)/layout/hood_esd.gds $(BUILD)/layout/hood_header.gds $(BUILD)/layout/hood_pg.gds layout/plot.py
+# The whole macro: the sequencer through the kit's flow, then the drawn blocks, six kit buffers and the routed block
+# placed and wired in Magic (layout/hood.tcl), which writes the GDS and the LEF. The flow's final netlist, as kit
+# cells in SPICE, is the sequencer of the macro's LVS level (spice/hood_macro.spice).
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/hood_seq/base
+
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/hood_seq.lef &: rtl/hood_seq.sv flow/hood_seq.sdc \
+        flow/hood_seq_flow.tcl flow/hood_seq_pins.tcl
+	@mkdir -p $(BUILD)
+	tclsh flow/hood_seq_flow.tcl $(BUILD)/flow > $(BUILD)/flow.log
+
+$(BUILD)/macro/hood_seq.spice: $(FLOW_RESULTS)/6_final.v flow/spice_netlist.tcl
+	PDK_ROOT=$(PDK_ROOT) tclsh flow/spice_netlist.tcl $< $@
+
+define draw_macro
+	rm -f $(BUILD)/layout/hood_macro.gds $(BUILD)/layout/hood_macro.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hood.tcl < /dev/null > $(BUILD)/layout/hood_macro.log 2>&1
+	test -s $(BUILD)/layout/hood_macro.gds && test -s $(BUILD)/layout/hood_macro.lef
+endef
+
+$(BUILD)/layout/hood_macro.gds $(BUILD)/layout/hood_macro.lef &: layout/hood.tcl layout/draw.tcl \
+        $(BUILD)/layout/hood_esd.gds $(BUILD)/layout/hood_header.gds $(BUILD)/layout/hood_pg.gds \
+        $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/hood_seq.lef
+	$(draw_macro)
+
+.PHONY: macro-layout
+macro: $(BUILD)/layout/hood_macro.gds $(BUILD)/layout/hood_macro.lef $(BUILD)/macro/hood_seq.spice
+
+# The macro's extraction as signoff makes it for cdm_macro (capacitance only), into build/extracted/hood_macro.spice
+.PHONY: macro-extract
+macro-extract: netlists macro
+	signoff extract signoff/hood_macro.toml hood_macro
+
+# The macro redrawn from the blocks and flow views already built, whatever their dates (a fault's build)
+macro-layout:
+	$(draw_macro)
+
+# Pictures of the drawn core, header, power-good block and whole macro, by KLayout
+layout-png: $(BUILD)/layout/hood_esd.gds $(BUILD)/layout/hood_header.gds $(BUILD)/layout/hood_pg.gds \
+            $(BUILD)/layout/hood_macro.gds layout/plot.py
 	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_esd -r layout/plot.py
 	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_header -rd size=900x840 -r layout/plot.py
 	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_pg -rd size=300x1000 -r layout/plot.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_macro -rd size=1200x620 -r layout/plot.py
 
-# The project's own LU.b and wide-metal spacing check of the drawn core, header and power-good block
-rules: layout header-layout pg-layout
+# The project's own LU.b and wide-metal spacing check of the drawn core, header, power-good block and whole macro
+rules: layout header-layout pg-layout macro
 	tclsh tests/rules.tcl core
 	tclsh tests/rules.tcl core $(BUILD)/layout/hood_header.gds hood_header
 	tclsh tests/rules.tcl core $(BUILD)/layout/hood_pg.gds hood_pg
+	tclsh tests/rules.tcl core $(BUILD)/layout/hood_macro.gds hood_macro
 
 # The sequencer's bench around the model and its reset test on the synthesised netlist
 seqtb: syn
@@ -132,21 +171,21 @@ schematics-check:
 	diff -u xschem/hood_pgcmp.sch $(BUILD)/gen/hood_pgcmp.sch
 	diff -u xschem/hood_clamp.sch $(BUILD)/gen/hood_clamp.sch
 
-# The four configurations side by side: the clamp core's, the header's and the power-good block's runs end well inside
-# the macro's.
+# The five configurations side by side: the clamp core's, the header's, the power-good block's and the drawn macro's
+# runs end inside the leaf configuration's.
+BLOCK_CONFIGS := hood_esd hood_header hood_pg hood_macro
+
 signoff: all
 	@mkdir -p $(BUILD)/signoff
-	status=0; \
-	signoff run signoff/hood_esd.toml --out $(BUILD)/signoff/hood_esd > $(BUILD)/signoff/hood_esd.log 2>&1 & core=$$!; \
-	signoff run signoff/hood_header.toml --out $(BUILD)/signoff/hood_header > $(BUILD)/signoff/hood_header.log 2>&1 & \
-	header=$$!; \
-	signoff run signoff/hood_pg.toml --out $(BUILD)/signoff/hood_pg > $(BUILD)/signoff/hood_pg.log 2>&1 & pg=$$!; \
+	status=0; pids=; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run signoff/$$config.toml --out $(BUILD)/signoff/$$config > $(BUILD)/signoff/$$config.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
 	signoff run signoff/hood.toml --out $(BUILD)/signoff/hood || status=1; \
-	wait $$core || status=1; \
-	wait $$header || status=1; \
-	wait $$pg || status=1; \
-	echo; cat $(BUILD)/signoff/hood_esd.log; echo; cat $(BUILD)/signoff/hood_header.log; echo; \
-	cat $(BUILD)/signoff/hood_pg.log; exit $$status
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do echo; cat $(BUILD)/signoff/$$config.log; done; \
+	exit $$status
 
 # Crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := wake cdm tlp drop leak trip pg_on

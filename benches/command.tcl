@@ -69,14 +69,15 @@ proc bench::spiceinit {args} {
 
 # The levels above the cells, from the files of spice/ given, with the sequencer's compiled path resolved. Their
 # includes of the drawn blocks, the header, the clamp core and the power-good block, are left out (the netlist that
-# signoff passes holds them). Any other include fails, since the bench would not know of it.
+# signoff passes holds them), and so is the analog core's, which the bench gives among its files. Any other include
+# fails, since the bench would not know of it.
 proc bench::levels {files} {
     variable name
     variable root
     set levels "* The levels above the cells, from spice/ (the $name bench)\n"
     foreach file $files {
         set text [read_file $root/$file]
-        set text [regsub -all -line {^\.include\s+spice/hood_(esd|header|pg)\.spice\s*$} $text "* (included apart)"]
+        set text [regsub -all -line {^\.include\s+spice/hood_(esd|header|pg|core)\.spice\s*$} $text "* (included apart)"]
         append levels [string map [list {$ROOT} $root] $text]
     }
     if {[regexp -line {^\.include} $levels]} { fail "spice/ includes more than the $name bench knows of" }

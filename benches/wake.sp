@@ -8,6 +8,10 @@ HOOD wake-up bench
 
 .include benches/wake_circuit.spice
 
+* Macro, the clamp core's pin through the probe
+xdut   vdd 0 vddg vddg_esd vref clk rst_n en pg timeout hood
+vprobe vddg vddg_esd 0
+
 .include benches/meas/wake.ctl
 
 * The run's waveforms, in its own folder, from which the datasheet's curves are drawn (sweeps/datasheet_plots.tcl)

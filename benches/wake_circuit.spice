@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------------------------------------------------
 * wake_circuit.spice : stimulus, load and probes of the sequenced wake-up, load and sleep of the whole macro
 * ----------------------------------------------------------------------------------------------------------------------
-* Included by the wake bench (benches/wake.sp) and by the model bench's transistor wake-up (benches/model/wake.sp), so
-* that the model is held to the very wake-up that the wake rows judge. The including deck supplies vdd, the models
-* and the cells (hood and its levels, the sequencer in d_cosim).
+* Included by the wake bench (benches/wake.sp), by the model bench's transistor wake-up (benches/model/wake.sp), so
+* that the model is held to the very wake-up that the wake rows judge, and by the drawn macro's (benches/wake_macro.sp).
+* The including deck supplies vdd, the models and the cells, and places the macro as xdut on vdd, vddg_esd and the
+* nodes below, with the probe vprobe from vddg to vddg_esd.
 .param kdiv=0.6
 .param t_rst=0.2u t_en=0.4u t_load=6.0u t_unload=7.0u t_sleep=7.5u t_check=8.0u t_stop=8.2u
 .csparam vnom={vdd}
@@ -27,9 +28,7 @@ rrst   rst_src rst_n 1k
 ven    en_src 0 pwl(0 0 {t_en} 0 {t_en+5n} {vdd} {t_sleep} {vdd} {t_sleep+5n} 0)
 ren    en_src en 1k
 
-* Macro, decap, probe and load
-xdut   vdd 0 vddg vddg_esd vref clk rst_n en pg timeout hood
-vprobe vddg vddg_esd 0
+* Decap and load
 resr   vddg vdecap 0.2
 cdecap vdecap 0 1n
 iload  vddg 0 pwl(0 0 {t_load} 0 {t_load+100n} 20m {t_unload} 20m {t_unload+100n} 0)

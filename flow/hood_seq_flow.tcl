@@ -72,6 +72,8 @@ export CORE_UTILIZATION       = 40
 export PLACE_DENSITY          = 0.60
 export MAKE_TRACKS            = @WORK@/make_tracks.tcl
 export FASTROUTE_TCL          = @WORK@/fastroute.tcl
+# Pins fixed where the macro's wires meet them (layout/hood.tcl)
+export IO_CONSTRAINTS         = @ROOT@/flow/hood_seq_pins.tcl
 
 # Liberty's fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE       = 8

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------------------------------
-# draw.tcl : drawing helpers that the layout scripts share (hood_esd.tcl, hood_header.tcl, hood_pg.tcl)
+# draw.tcl : drawing helpers that the layout scripts share
 # ----------------------------------------------------------------------------------------------------------------------
 # Sourced by each script in Magic, run from the project's root. Lengths are in um, on the 5 nm grid.
 
@@ -10,6 +10,18 @@ proc um {value} {
 proc rect {layers x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     foreach layer $layers {paint $layer}
+}
+
+# Metal from one level to another with the vias between, each inset by its enclosure
+proc stack {x1 y1 x2 y2 bottom top} {
+    set inset {0 0.1 0.1 0.1 0.1 0.32 0.5}
+    for {set level $bottom} {$level <= $top} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+        if {$level > $bottom} {
+            set gap [lindex $inset [expr {$level - 1}]]
+            rect via[expr {$level - 1}] [expr {$x1 + $gap}] [expr {$y1 + $gap}] [expr {$x2 - $gap}] [expr {$y2 - $gap}]
+        }
+    }
 }
 
 proc move_to {name x y {turn 0}} {
@@ -55,4 +67,42 @@ proc gds_add {file boxes} {
     }
     puts -nonewline $handle $tail
     close $handle
+}
+
+# Text labels of a GDS file as a dict: name -> {layer x y}, in um (the file's database unit must be 1 nm)
+proc gds_labels {file} {
+    set handle [open $file r]
+    fconfigure $handle -translation binary
+    set data [read $handle]
+    close $handle
+    set labels [dict create]
+    set offset 0
+    set text 0
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data @${offset}Sucucu length type datatype
+        if {$length < 4} break
+        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        switch -- $type {
+            3  {
+                # GDS reals: sign, excess-64 exponent of 16, 56-bit fraction
+                binary scan $body @8cuc7 exponent fraction
+                set metre 0.0
+                foreach byte [lreverse $fraction] { set metre [expr {($metre + ($byte & 0xff)) / 256.0}] }
+                set metre [expr {$metre * 16.0 ** (($exponent & 0x7f) - 64)}]
+                if {abs($metre - 1e-9) > 1e-15} {error "$file: database unit is not 1 nm"}
+            }
+            12 { set text 1 }
+            13 { if {$text} { binary scan $body S layer } }
+            16 { if {$text} { binary scan $body I2 xy } }
+            25 { if {$text} { set name [string trimright $body \0] } }
+            17 {
+                if {$text} {
+                    dict set labels $name [list $layer [expr {[lindex $xy 0] / 1000.0}] [expr {[lindex $xy 1] / 1000.0}]]
+                }
+                set text 0
+            }
+        }
+        incr offset $length
+    }
+    return $labels
 }

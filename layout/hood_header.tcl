@@ -67,7 +67,7 @@ set geometry [dict create \
 # Helpers
 # ======================================================================================================================
 
-# Helpers shared with the other layout scripts: um, rect, move_to, tie, column_vias, gds_add
+# Helpers shared with the other layout scripts: um, rect, move_to, tie, stack, column_vias, gds_add
 source layout/draw.tcl
 
 # Kit device at x y, returns its bounding box
@@ -78,18 +78,6 @@ proc place {name device x y args} {
     set bbox [box values]
     select clear
     return [lmap value $bbox {expr {$value}}]
-}
-
-# Metal from one level to another with the vias between, each inset by its enclosure
-proc stack {x1 y1 x2 y2 bottom top} {
-    set inset {0 0.1 0.1 0.1 0.1 0.32 0.5}
-    for {set level $bottom} {$level <= $top} {incr level} {
-        rect m$level $x1 $y1 $x2 $y2
-        if {$level > $bottom} {
-            set gap [lindex $inset [expr {$level - 1}]]
-            rect via[expr {$level - 1}] [expr {$x1 + $gap}] [expr {$y1 + $gap}] [expr {$x2 - $gap}] [expr {$y2 - $gap}]
-        }
-    }
 }
 
 # Finger width of a size, on the 10 nm grid that the kit's contacts need

@@ -99,7 +99,7 @@ set stripe_pitch   0.8
 # Helpers
 # ======================================================================================================================
 
-# Helpers shared with the other layout scripts: um, rect, move_to, tie, column_vias, gds_add
+# Helpers shared with the other layout scripts: um, rect, move_to, tie, stack, column_vias, gds_add
 source layout/draw.tcl
 
 # Kit device at x y, returns its bounding box
@@ -108,16 +108,6 @@ proc place {name device x y args} {
     magic::gencell sg13g2::$device $name {*}$args
     # The generator leaves the box on the new device ('select cell' also takes earlier copies of the same device).
     return [lmap value [box values] {expr {$value}}]
-}
-
-# Metal from one level to another with the vias between, each inset by its enclosure
-proc stack {x1 y1 x2 y2 bottom top} {
-    for {set level $bottom} {$level <= $top} {incr level} {
-        rect m$level $x1 $y1 $x2 $y2
-        if {$level > $bottom} {
-            rect via[expr {$level - 1}] [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-        }
-    }
 }
 
 # Terminals wait for their channels: channel net x y, y being where the stub leaves the device

@@ -158,3 +158,50 @@ SPACING.each do |rule, name, space, width, run|
   end
   puts "#{rule}_violations = #{markers.count}"
 end
+
+# ======================================================================================================================
+# Supply continuity
+# ======================================================================================================================
+# LVS joins every substrate tie through the substrate, so a VSS wire left open between two blocks still matches. Here
+# the labels of each supply, at every level of the hierarchy, must stand on one piece of metal, joined by metal and
+# vias alone. A label on X/25 stands on X/0; a label on no metal counts as a piece of its own.
+
+SUPPLIES   = %w[VDD VSS VDDG]
+CONDUCTORS = [[8, 0], [19, 0], [10, 0], [29, 0], [30, 0], [49, 0], [50, 0], [66, 0], [67, 0], [125, 0], [126, 0],
+              [133, 0], [134, 0]]
+
+netlist_of = RBA::LayoutToNetlist.new(top.name, dbu)
+conductors = CONDUCTORS.map do |number|
+  index = layout.find_layer(*number)
+  region = index ? RBA::Region.new(top.begin_shapes_rec(index)) : RBA::Region.new
+  netlist_of.register(region, number.join("_"))
+  region
+end
+conductors.each { |region| netlist_of.connect(region) }
+conductors.each_cons(2) { |lower, upper| netlist_of.connect(lower, upper) }
+netlist_of.extract_netlist
+
+pieces = Hash.new { |hash, name| hash[name] = {} }
+labels = 0
+CONDUCTORS.each_with_index do |(number, datatype), position|
+  next if position.odd?
+  index = layout.find_layer(number, 25)
+  next unless index
+  texts = top.begin_shapes_rec(index)
+  until texts.at_end?
+    shape = texts.shape
+    if shape.is_text? && SUPPLIES.include?(shape.text_string)
+      name  = shape.text_string
+      point = texts.trans * RBA::Point.new(shape.text_pos.x, shape.text_pos.y)
+      net   = netlist_of.probe_net(conductors[position], point)
+      pieces[name][net ? net.cluster_id : "none #{labels}"] = true
+      puts "supply: #{name} label on no metal at %.3f,%.3f" % [point.x * dbu, point.y * dbu] unless net
+      labels += 1
+    end
+    texts.next
+  end
+end
+pieces.each { |name, nets| puts "supply: #{name} in #{nets.size} pieces" if nets.size > 1 }
+puts "supply_labels = #{labels}"
+puts "supply_pieces = #{pieces.values.sum(&:size)}"
+puts "supply_violations = #{pieces.values.sum { |nets| nets.size - 1 }}"

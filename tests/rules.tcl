@@ -22,6 +22,7 @@ set figure_names {
     lu_b_nplus_pieces lu_b_ties lu_b_far_um lu_b_violations
     m1_e_violations m1_f_violations m2_e_violations m2_f_violations m3_e_violations m3_f_violations
     m4_e_violations m4_f_violations m5_e_violations m5_f_violations tm2_br_violations
+    supply_labels supply_pieces supply_violations
 }
 
 # ======================================================================================================================
@@ -239,7 +240,7 @@ proc run_core {gds cell} {
         puts "FAIL  $cell: [join $faults {; }]"
         exit 1
     }
-    puts "PASS  $cell: no LU.b or wide-metal spacing violation in $gds"
+    puts "PASS  $cell: no LU.b, wide-metal spacing or supply continuity violation in $gds"
 }
 
 # ======================================================================================================================

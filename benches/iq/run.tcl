@@ -44,7 +44,7 @@ set netlist_text [read_file $netlist]
 foreach cell {hood_header hood_esd hood_pg} {
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $netlist_text]} { fail "$netlist defines no $cell" }
 }
-write_file $dir/iq_levels.spice [bench::levels {spice/hood.spice spice/hood_seq_cosim.spice}]
+write_file $dir/iq_levels.spice [bench::levels {spice/hood_core.spice spice/hood.spice spice/hood_seq_cosim.spice}]
 
 # ----------------------------------------------------------------------------------------------------------------------
 # Both runs at once

@@ -56,7 +56,7 @@ write_file $dir/model_inc.spice [join [list "* The corner's models and the cells
     ".include \"$header\"" ".include \"$netlist\"" ".include \"$stdcell_spice\"" ".include hood_esd_probe.spice"] \n]\n
 
 # The levels above the leaves, as spice/ holds them (the netlist holds the extracted core and header)
-set levels [bench::levels {spice/hood.spice spice/hood_seq_cosim.spice}]
+set levels [bench::levels {spice/hood_core.spice spice/hood.spice spice/hood_seq_cosim.spice}]
 write_file $dir/model_hood.spice $levels
 
 # ----------------------------------------------------------------------------------------------------------------------

@@ -10,6 +10,8 @@ HOOD model bench: wake-up of the whole macro on transistors
 .include model_inc.spice
 .include model_hood.spice
 .include benches/wake_circuit.spice
+xdut   vdd 0 vddg vddg_esd vref clk rst_n en pg timeout hood
+vprobe vddg vddg_esd 0
 
 .include benches/meas/wake.ctl
 

@@ -510,3 +510,78 @@ outlasted the 8-sample loss filter. The ON ripple is now 260 ns a half (pg_raw l
 filter), and on the ramp the load switches 40 mV either side of the trip: a pg_raw run now outlasts the 4-sample
 hold, so the case checks that the first rise takes the sequencer to S1. model/hood_rnm.sv's typical defaults were
 refitted to the drawn block.
+
+## 11. Whole macro drawn
+
+**The macro and its floorplan.** layout/hood.tcl reads the three drawn blocks, the sequencer's routed block (the
+flow's GDS) and the kit's cell GDS into Magic as they are (`gds readonly`), places them and draws every wire itself:
+390.0 x 192.8 um. The sequencer's block stands at the left, a column of the six kit buffers of hood_core beside it,
+the header in the middle and the clamp core at the right, between the header and the VDDG pin; the power-good block
+lies turned over the sequencer, its pins to the left, under the VDD band. VSS is a TopMetal2 band along the bottom
+and VDD one across the top, each 390 um long (12 and 20 um wide); VDDG leaves at the right edge on a TopMetal2 bar.
+The header's VDD straps and a TopMetal2 spine left of its array reach the VDD band, the sequencer's power straps run
+up and down to the two bands, and its pins stand where the flow puts them by flow/hood_seq_pins.tcl: the macro's
+five logic pins at its left edge, the six enables facing the buffer column, pg_raw facing the power-good block. The
+LVS level is spice/hood_macro.spice: hood_core with its clamp core's pin on VDDG by name, and the flow's final
+netlist as kit cells (build/macro/hood_seq.spice, 190 cells with the clock tree and hold buffers). The benches keep
+spice/hood.spice, where VDDG_ESD is a pin of its own.
+
+**The flow put the pins anywhere.** The sequencer's pins came out of the flow on all four edges, wherever the placer
+left them, and would move with any change to the RTL. flow/hood_seq_pins.tcl fixes each pin on the Metal3 tracks of
+the edge that faces its wire, and layout/hood.tcl reads the pins and the power straps back from the flow's LEF, so a
+block that grows keeps its wires. The flow's slacks moved by 44 ps at most, all still positive.
+
+**The flow's netlist had outputs on nothing.** The clock tree's dummy loads (clkload0, clkload1) have their outputs
+unconnected, and flow/spice_netlist.tcl refused them. Outputs X and Y may now float, as Q_N could, each on a node of
+its own.
+
+**Two stacks drew no cut.** The first LVS found the power-good block's VDD and its PG_EN apart from their nets. The
+stack from the block's VDD pin to the VDD band was 2 um tall: inside TopVia2's 0.5 um enclosure that leaves 1 um, and
+Magic draws no 0.9 um cut there. The enable's Via2 pad was 0.3 um wide and took no cut either. Every stack that ends
+in TopVia2 is now 3 um or more on each side, and the Via2 pad 0.5 um.
+
+**LVS cannot see a VSS wire left open.** Every block ties the substrate to VSS, and the extraction joins all ties
+through the substrate, so a block whose VSS metal stops short of the VSS band still matches. The stack that takes the
+header's VSS line to the band was drawn 2 um tall at first, and so had no TopVia2 either, yet LVS passed with it; it
+was found by reading the script once the power-good block's stack had failed. A probe of the macro's metal alone
+(KLayout connectivity of Metal1 to TopMetal2 and the vias between) then showed each supply in one piece, and the rule
+script now checks every drawn block and the macro this way: the labels of VDD, VSS and VDDG at every level, the kit
+cells' rail labels among them, must stand on one piece of metal each (2,186 labels in three pieces on the macro;
+tests/cases/rules_supply_split.tcl is the case LVS misses).
+
+**The first VDDG rail was narrow.** The clamp core's own VDDG_ESD plate, 13.6 um of TopMetal2, carried the lane's
+current 83 um to the pin: about 67 mohm by hand, 1.3 mV at 20 mA. Over the core the macro now widens that plate to
+29.4 um, under the 30 um past which TopMetal2 needs slits, and runs the header's two VDDG plates and a fourth plate
+on across the core to the pin bar, so four plates side by side carry the current (below).
+
+**The rail metal, VDD pin to VDDG pin.** The extraction holds capacitance only, so the macro's own rail metal is
+estimated by hand from the drawn layout, with the sheet and cut values of section 9 (typical TopMetal1 18 and
+TopMetal2 11 mohm/sq, TopVia2 1.1 ohm a cut; the maxima 21, 14.5 mohm/sq and 2.2 ohm). Each piece is taken to the
+middle of the field through which the current enters or leaves it.
+
+| Piece | Drawn | Typical, mohm | High, mohm |
+|---|---|---|---|
+| TopVia2 under the VDD band, on the header's six VDD straps | 6 x 14 cuts | 13.1 | 26.2 |
+| TopMetal1 strap ends, band to the header | 6 of 6.0 x 43 um | 21.5 | 25.2 |
+| TopMetal2 spine and the VDD plates' ends | 28.7 x 62 um, then 15.9 x 19 um | 33 | 43.6 |
+| VDD side, the two paths side by side | | 16.9 | 23.6 |
+| Header, VDD and VDDG, plates reached at one end (section 9) | | 47.6 | 76.1 |
+| TopMetal2 plates across the core to the pin bar | four, 15.9 to 29.4 um wide, 90 to 100 um long | 18.7 | 24.7 |
+| Total at 27 C | | 83 | 124 |
+| Total at 105 C (3,700 ppm/K) | | 107 | 160 |
+
+At 20 mA the metal drops 1.7 mV at 27 C and 2.1 mV (typical) to 3.2 mV (high values) at 105 C, so with the extracted
+device's 16.8 mV at ss_hot the header and its metal drop 18.9 to 20.0 mV: inside the specification's 30 mV, and at
+the kit's high values exactly at the 20 mV the design gives the header. The 0.15 ohm budget holds at typical values
+(107 mohm at 105 C) and is 10 mohm short at the high ones; the TopVia2 fields under the VDD band, 14 cuts a strap,
+are the first thing to widen. At 2 A, the short in ON, the metal drops 0.17 to 0.32 V. The lane's rail is taken to
+meet the VDDG bar along its length; met only at the bar's top, the bar adds up to about 0.1 ohm to the pulse's path.
+The pulse from the pin's lower part reaches the clamp core's plate over under 2 um of the macro's own metal, so
+cdm_macro's figures, and the core's 77 mohm of section 6, stand as they are.
+
+**The whole macro's pulse ran for hours.** cdm_macro simulates the whole extraction, some 3,400 transistors (the
+sequencer's cells, the header's and the clamp's fingers unmerged) and 14,000 capacitors. With ngspice's default
+sparse solver the four corners had not finished after 12 minutes, and a test with the fingers merged reached 0.13 ns
+of the 15 ns in 6 minutes. With KLU (`klu` in hood_macro.toml's spice options) one corner takes under two minutes, and the
+cdm bench of hood.toml gives the same figures with either solver to five digits (1.40151 V at tt). KLU is kept to
+hood_macro.toml; tool-notes.md's warning on it concerns .noise, which that configuration does not run.
