@@ -22,8 +22,8 @@ The macro holds the header (hood_header: the trickle cell hood_seg_trickle, with
 rppd ballasts, and three main segments hood_seg of 2620 um each at L = 0.3 um, 7.86 mm in all), the clamp core
 (hood_esd: detector hood_rcdet, inverter hood_inv, clamp hood_clamp), the power-good block (hood_pg: divider hood_div
 and comparator hood_pgcmp, whose bias the sequencer's pg_en switches) and the sequencer (rtl/hood_seq.sv), as the
-block diagram below shows. The header, the clamp core and the power-good block are drawn and extracted (section 13);
-the whole macro is not drawn yet.
+block diagram below shows. The header, the clamp core and the power-good block are drawn and extracted, and the whole
+macro is drawn as one cell, hood_macro, with its LEF (section 13).
 
 ::
 
@@ -59,7 +59,8 @@ The table below lists the macro's ports.
        benches) and load hang here
    * - VDDG_ESD
      - gated supply
-     - the clamp core's rail pin, joined to VDDG by the rail metal
+     - the clamp core's rail pin, joined to VDDG by the macro's rail metal; a pin of the benches' level hood only,
+       where the bench's probe joins it, and not of the drawn macro
    * - VREF
      - analog in
      - power-good reference, 0.9 x 0.6 x VDD (0.6 is the divider's drawn ratio), through 10 kohm; untrimmed
@@ -319,14 +320,14 @@ labels these rows "met on the schematic", in the tool's wording; the cells it si
      - routed layout
    * - seq_setup_slow, seq_hold_slow: slack at the flow's slow corner
      - at least 0 ns
-     - 9.311, 0.325 ns
+     - 9.267, 0.297 ns
      - -
      - -
      - -
      - routed layout, extracted
    * - seq_setup_fast, seq_hold_fast: slack at the flow's fast corner
      - at least 0 ns
-     - 9.726, 0.095 ns
+     - 9.714, 0.098 ns
      - -
      - -
      - -
@@ -342,7 +343,8 @@ labels these rows "met on the schematic", in the tool's wording; the cells it si
 The flow's slacks are at its own slow corner (slow Liberty, 1.08 V, 125 C, maximum RC) and fast corner (fast Liberty,
 1.32 V, -40 C, minimum RC), each with a 5% derate, and are listed under tt because the flow runs once. The design gives
 the header 20 mV of the row's 30 mV: its devices take 16.8 mV at ss_hot (extracted), which leaves its metal from the VDD
-pin to the VDDG pin some 3 mV (section 14). pg_trip_sigma names the four corners, and this run judged it at each, on the
+pin to the VDDG pin some 3 mV, and the hand estimate of that metal on the drawn macro gives 2.1 to 3.2 mV (sections 13.1
+and 14). pg_trip_sigma names the four corners, and this run judged it at each, on the
 same samples as pg_trip and pg_trip_corners (section 7). pg_trip_block runs the same trip bench on the block's
 extraction in its own configuration, and its 40 samples agree with pg_trip's within 1 uV. Beside the rows, the benches
 print these figures at each corner, from the same run of signoff/hood.toml: the table below gives them.
@@ -545,6 +547,45 @@ configuration, signoff/hood_esd.toml, which its signoff run judges at the four c
 that the core is unpowered under the pulse, so the bench has no supply node and a corner sets process, passives and
 temperature. The core alone gives the same peaks as the macro, within 0.2 mV: 1.402 V at tt, 1.651 V at ss_hot,
 1.528 V at ss_cold and 1.354 V at ff_hot.
+
+The whole drawn macro is held to the same pulse by cdm_macro, the locked row of its own configuration,
+signoff/hood_macro.toml: the extraction of the whole layout (the sequencer's routed cells, the header, the clamp core
+and the power-good block, about 3,400 transistors, unmerged) on the bench decap, VDD floating on 10 pF and the
+sequencer held in reset. The probe sits at the macro's VDDG pin, so the current it reads is all that enters the macro.
+The table below gives its figures at each corner, from the CI run of section 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - vdecap_peak_v, decap peak (row cdm_macro, at most 2.8 V)
+     - 1.402
+     - 1.651
+     - 1.528
+     - 1.354
+   * - vdd_peak_v, floating VDD
+     - 1.162
+     - 1.433
+     - 1.224
+     - 1.224
+   * - imacro_peak_a, current into the VDDG pin
+     - 1.972
+     - 1.966
+     - 1.969
+     - 1.973
+   * - vng_peak_v, clamp gate
+     - 1.402
+     - 1.651
+     - 1.528
+     - 1.353
+
+The drawn macro's peaks equal the core's to the millivolt: the pulse meets the clamp core first, and the current into
+the macro's pin, 1.9718 A at tt, is the clamp's current in the cdm bench (1.9717 A) within 0.1 mA.
 
 7. Power-good comparator
 ------------------------
@@ -982,22 +1023,23 @@ section 15.
      - 0
      - 0 (seq_route)
    * - flow setup and hold slack, slow corner, ns
-     - 9.311 and 0.325
+     - 9.267 and 0.297
      - at least 0
    * - flow setup and hold slack, fast corner, ns
-     - 9.726 and 0.095
+     - 9.714 and 0.098
      - at least 0
    * - layout: die, cells (fill aside)
      - 114.7 x 114.7 um, 190 cells: 26 flops, 2 clock gates, 14 clock buffers
      - -
 
 The setup slack is that of the 10 ns bound on the asynchronous inputs' paths to their synchronisers; the wake gate's
-enable, timed against CLK by the kit cell's own setup arc within that bound, has 9.40 ns at the slow corner, and the
-flow's timing runs stop if no timed path reaches it. The worst clocked path has 17.4 ns at the slow corner and
-18.9 ns at the fast. The hold slack at each corner is the outputs' hold against their registers, pg_en's the least.
+enable, timed against CLK by the kit cell's own setup arc within that bound, has 9.36 ns at the slow corner, and the
+flow's timing runs stop if no timed path reaches it. The worst clocked path has 17.3 ns at the slow corner and
+18.8 ns at the fast. The hold slack at each corner is the outputs' hold against their registers, seg_on[3]'s the least.
 The state gate's enable is timed by the kit cell's own setup and hold arcs, and the falling-edge synchroniser on the
-inverted clock. The flow's LEF, GDS and database stay in the build folder (build/flow by `make flow`); the flow's own
-LVS is not run, since it fails as installed.
+inverted clock. The flow's pins are fixed where the macro's wires meet them (flow/hood_seq_pins.tcl), and its LEF, GDS,
+database and final netlist go to build/flow (`make macro`, or `make flow`), where layout/hood.tcl reads them; the flow's
+own LVS is not run, since it fails as installed, and the macro's LVS covers the routed block (section 13.1).
 
 seqtb runs the model at its typical defaults (model/hood_rnm.sv), which are refitted to the drawn power-good block:
 its comparator's divider, offset, rise and fall delays are the model bench's fit at tt (section 11). Its restart alone
@@ -1049,10 +1091,10 @@ The bench's cases are these; each names what it checks when it fails:
 
 Three blocks are drawn in Magic with the kit's device generators, extracted with their capacitance, and signed off by
 their own configurations in the CI run of section 15: zero DRC errors and an LVS match against their schematics. The
-project's own rule script gives no wide-metal spacing error on any of them, and LU.b at worst 5.1 um on the core,
-7.7 um on the header and 11.6 um on the power-good block, against 20 um (`make rules`). The sequencer's routed layout
-stays in the flow's build folder (section 12), and the whole macro is not drawn yet. The pictures below are drawn by
-KLayout from the GDS (`make layout-png`).
+whole macro is drawn from them (section 13.1). The project's own rule script gives no wide-metal spacing error on any
+of them, and LU.b at worst 5.1 um on the core, 7.7 um on the header and 11.6 um on the power-good block, against
+20 um (`make rules`); it also finds each supply's labels on one piece of metal in every block. The pictures below are
+drawn by KLayout from the GDS (`make layout-png`).
 
 The clamp core (layout/hood_esd.tcl, 83 x 75 um, 6232 um²) has the three MIM units of the detector at the top, the
 trigger below them, and the finger array of the clamp, 8 x 375 um at L = 0.13 um, at the bottom, inside a ptap guard
@@ -1122,6 +1164,101 @@ transistor a single finger (signoff/hood_pg.toml: 31 devices and 6 ports match).
 .. image:: hood_pg_layout.png
    :alt: Layout of the power-good block
 
+13.1. The whole macro
+~~~~~~~~~~~~~~~~~~~~~
+
+layout/hood.tcl reads the three drawn blocks, the sequencer's routed block from the kit's OpenROAD flow and the kit's
+buffer cells into Magic as they are, places them, draws every wire itself and writes the macro's GDS and LEF (`make
+macro`). The sequencer's block stands at the left with the six kit buffers of hood_core in a column beside it, the
+header in the middle and the clamp core at the right, between the header and the VDDG pin; the power-good block lies
+turned over the sequencer, its pins to the left. signoff/hood_macro.toml signs the macro off against its own LVS level,
+spice/hood_macro.spice, which puts the clamp core on VDDG by name and takes the sequencer from the flow's final netlist
+(190 kit cells with the clock tree and hold buffers): zero DRC errors, an LVS match, the LEF true of the layout, and
+cdm_macro on the whole extraction (section 6). The rule script finds no wide-metal spacing error on the macro, LU.b at
+worst 11.6 um, and the 2,186 labels of VDD, VSS and VDDG at every level on three pieces of metal, one for each supply; LVS
+alone could not show VSS whole, since every block's ties join through the substrate (design notes, section 11).
+
+The table below gives the macro's area and each block's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Cell
+     - Width x height, um
+     - Area, um²
+     - Share of the macro
+   * - hood_macro, the whole macro
+     - 390.0 x 192.8
+     - 75192
+     - 100%
+   * - hood_header, header
+     - 147.7 x 105.2
+     - 15538
+     - 20.7%
+   * - hood_seq, sequencer's routed block
+     - 114.7 x 114.7
+     - 13147
+     - 17.5%
+   * - hood_pg, power-good block
+     - 52.8 x 244.0
+     - 12882
+     - 17.1%
+   * - hood_esd, clamp core
+     - 83.4 x 74.7
+     - 6232
+     - 8.3%
+   * - six kit buffers (5 sg13g2_buf_2, 1 sg13g2_buf_1)
+     - 2.4 x 22.7
+     - 53
+     - 0.1%
+
+The rest, 36%, is the supply bands, the rail metal and the channels between the blocks. The macro's own rail metal from
+the VDD pin through the header to the VDDG pin is about 83 mohm at 27 C by hand (107 mohm at 105 C, 160 mohm with the
+kit's high values; design notes, section 11), which adds 2.1 to 3.2 mV at 20 mA and 105 C to the header's 16.8 mV at
+ss_hot, and 0.17 to 0.32 V at 2 A.
+
+.. image:: hood_macro_layout.png
+   :alt: Layout of the whole macro
+
+13.2. Placing the macro
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The LEF (build/layout/hood_macro.lef) gives the macro as a block of 390.0 x 192.8 um, its pins as the table below
+lists them, and every other shape under obstructions on every layer up to TopMetal2, so nothing may be routed over it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Pin
+     - Layer
+     - Where
+   * - VSS
+     - TopMetal2
+     - band along the bottom edge, 390 x 12 um
+   * - VDD
+     - TopMetal2
+     - band across the top, 390 x 20 um, y 155 to 175 um
+   * - VDDG
+     - TopMetal2
+     - bar along the right edge, 6 um wide, y 29.6 to 122.0 um, next to the clamp core
+   * - CLK, RST_N, EN, PG, TIMEOUT
+     - Metal3
+     - left edge, y 81 to 98 um
+   * - VREF
+     - Metal4
+     - left edge, y 165.9 um
+
+- Supplies. VDD and VSS are straps of the SoC's grid: join each band along its length, from TopMetal2 or from
+  TopMetal1 vias dropped onto it. VDD must be up before EN rises; the macro holds the lane off while RST_N or EN is low.
+- Lane rail. Join the lane's VDDG grid to the VDDG bar along its whole length. The lane's own rail must not reach the
+  macro's VDD or VSS anywhere else, and no second clamp or header may hang on VDDG without its own review.
+- Decap. Put the lane's decap, or its largest part, at the VDDG bar's lower half, beside the clamp core: cdm_macro and
+  the stress figures assume the decap at the pin with 0.2 ohm ESR, and a pulse that reaches the clamp through more
+  rail than the bar adds about 0.2 V at 2 A for each 0.1 ohm.
+- Reference and logic. Route VREF as an analog net, shielded from the lane's switching nets, with its 10 kohm source
+  near the pin; CLK, RST_N and EN need real edges from the SoC's cells. The macro's own logic runs on VDD.
 14. Limits of these figures
 ---------------------------
 
@@ -1137,10 +1274,13 @@ Five limits apply to the figures in this datasheet.
   header's metal is estimated by hand from the drawn layouts with the kit's sheet and cut values (design notes, sections
   6 and 9). The core's rail and ground metal, about 77 mohm, adds some 0.15 V at 2 A (0.29 V with the kit's high
   values), which would put the worst decap peak near 1.94 V against 2.8 V. The header's, VDD pin to VDDG pin, is about
-  30 mohm typical and 52 mohm with the kit's high values (38 and 67 mohm at 105 C), which adds 0.76 to 1.35 mV at 20 mA
-  and 105 C: the header would drop 17.6 to 18.2 mV at ss_hot, inside the 20 mV it is given. The power-good block's metal
-  resistance is not estimated. Its extraction holds the capacitance of its own routes, TAP's among them, but its routes
-  to VREF and to the sequencer come only with the macro's layout, and no bench simulates them (design notes, section
+  30 mohm typical and 52 mohm with the kit's high values (38 and 67 mohm at 105 C). On the drawn macro, with the header
+  reached at its plates' ends and the macro's own rail metal, VDD pin to VDDG pin is about 83 mohm typical at 27 C,
+  107 mohm at 105 C and 160 mohm with the kit's high values (design notes, section 11), which adds 2.1 to 3.2 mV at
+  20 mA and 105 C: the header and its metal would drop 18.9 to 20.0 mV at ss_hot, at the 20 mV it is given with the
+  high values and inside the row's 30 mV. The power-good block's metal resistance is not estimated. Its extraction
+  holds the capacitance of its own routes, TAP's among them; its routes to VREF and to the sequencer are in the macro's
+  extraction, which cdm_macro simulates, and the wake rows of hood.toml do not simulate them (design notes, section
   10).
 - The kit gives only DC current densities (11 years at 105 C) and none for a pulse. A rail short in ON passes the
   header's current until FAULT, 281 nC over 459 ns in mode_short_on, whose 3.81 A peak comes as the bench's ideal switch
@@ -1157,8 +1297,10 @@ Five limits apply to the figures in this datasheet.
 Every figure above names its source: the model, a schematic, or an extracted layout (in the runs of signoff/hood.toml,
 the clamp core, the header and the power-good block are their extracted layouts). They come from these runs:
 
-- CI on a clean clone at commit c6f178e (`bash .ci/run`, empty HOME; 575 s on 8 cores). `make test` runs the
-  project's rule script and `signoff run` on the four configurations side by side.
+- CI on a clean clone at commit 88db9f5 (`bash .ci/run`, empty HOME; 779 s on 8 cores, with one simulation of the
+  whole-macro wake-up running beside it). `make test` runs the project's rule script and `signoff run` on the five
+  configurations side by side. Every figure of hood.toml's rows equals that of the CI run at commit c6f178e, the tree
+  before the macro was drawn, but the flow's slacks, which moved when its pins were fixed.
 
   - signoff/hood.toml: every row of section 4 but cdm_core, header_drop_block, s0a_current and pg_trip_block, the
     figures beside them, iq at tt and the sleep figures at every corner (section 4.1), the wake-up of section 5, the
@@ -1172,12 +1314,15 @@ the clamp core, the header and the power-good block are their extracted layouts)
     SIGNOFF PASS hood_header, 2 of 2 faults caught.
   - signoff/hood_pg.toml: pg_trip_block at ss_cold on the extracted block with its mismatch (section 7), and the
     block's DRC and LVS (section 13). Verdict SIGNOFF PASS hood_pg, 1 of 1 fault caught.
-  - `make rules`: LU.b and wide-metal spacing of the three drawn blocks (section 13).
+  - signoff/hood_macro.toml: cdm_macro at the four corners on the whole extraction (section 6), and the macro's DRC,
+    LVS against spice/hood_macro.spice and LEF check (section 13.1). Verdict SIGNOFF PASS hood_macro, 1 of 1 fault
+    caught.
+  - `make rules`: LU.b, wide-metal spacing and supply continuity of the three drawn blocks and the whole macro
+    (section 13).
 
-  signoff/pending lists what is not built yet: the whole macro is not drawn, so the row that would judge it on its
-  own layout, cdm_macro, is not run.
+  signoff/pending lists nothing: every row is built and met, and every block and the whole macro are drawn.
 
-- The planted faults of that run, seven in all, each a patch that signoff's fault check applies to a copy of the
+- The planted faults of that run, eight in all, each a patch that signoff's fault check applies to a copy of the
   project; a fault in a drawn block patches its layout script, and its schematic too where the slip would be in
   both, and its build redraws the block. Every one was caught:
 
@@ -1194,6 +1339,8 @@ the clamp core, the header and the power-good block are their extracted layouts)
     1.34 mA, over 0.8 mA at every corner.
   - pg_tap_wrong_unit (hood_pg.toml): the divider's TAP drawn one unit down, in the layout script alone; LVS fails,
     the divider's resistors differing in length from the schematic's.
+  - macro_rail_on_vss_plate (hood_macro.toml): the macro's VDDG plate over the clamp core placed by the core's VSS
+    plate in place of its VDDG_ESD plate, in the macro's layout script alone; VDDG is shorted to VSS and LVS fails.
 
 - `signoff sim signoff/hood.toml iq --corner ff_hot,ss_hot,ss_cold`, outside CI, at commit c5db07e, on the power-good
   block's schematic before its rework: iq at the other corners, quoted in section 4.1 only as that block's figures; not
@@ -1205,6 +1352,8 @@ the clamp core, the header and the power-good block are their extracted layouts)
   to 7 from its own runs of the wake, cdm and tlp benches by `signoff sim` at tt and ss_hot and of the trip bench at
   ss_cold. It installs gnuplot from Debian when it is missing.
 - `make layout-png`: the layout pictures of section 13.
+- `signoff sim sweeps/macro_wake.toml wake_macro --corner tt`, outside CI, at commit 88db9f5's tree: the whole
+  extracted macro's wake-up of section 5.
 - A rerun of the mode_short_on deck outside CI with the power-good block's schematic before its rework, with the gate of
   S1 saved (design notes, section 9): the header's current after the short's first picoseconds, in sections 9 and 14.
 - The design notes, sections 2 and 4: the comparator's design figures in section 7 and the wake gate's share of the

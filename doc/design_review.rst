@@ -13,8 +13,9 @@ worked as a concrete failing case. A second reading of the plan and the specific
 below gives each case, its severity, the fix taken into the plan, the test or run that covers it, and where it stands.
 A case is closed when that test or run has been made with its figures in range. Figures name their run and say
 whether they come from the schematic or from an extracted layout. Unless a row says otherwise, "the CI run" is CI on
-a clean clone at commit c6f178e (`bash .ci/run`, empty HOME), where every bench of hood.toml simulates the extracted
-clamp core, the extracted header and the extracted power-good block.
+a clean clone at commit 88db9f5 (`bash .ci/run`, empty HOME), where every bench of hood.toml simulates the extracted
+clamp core, the extracted header and the extracted power-good block, and signoff/hood_macro.toml the whole extracted
+macro; every figure of hood.toml's rows in it equals that of the CI run at commit c6f178e, but the flow's slacks.
 
 .. list-table::
    :header-rows: 1
@@ -255,13 +256,19 @@ run that closes it, and where it stands.
      - signoff's notes on each run; the README's list
      - Closed: hood.toml lists exactly hood_esd, hood_header and hood_pg, the three drawn leaves, and the README
        states it; each has its own configuration (hood_esd.toml, hood_header.toml, hood_pg.toml), all signed off in
-       the CI run, and the macro's layout is not drawn yet (B5).
+       the CI run. The drawn macro stands in signoff/hood_macro.toml alone (B5), whose one row,
+       cdm_macro, simulates the whole extraction in under two minutes a corner with KLU, while the wake and mode
+       benches keep simulating the three leaves' extractions.
    * - B5
      - The drawn macro can't pass LVS against `hood`, which keeps VDDG_ESD as a port joined only in the
        benches, and the flow's final netlist differs from the synthesised one.
      - An LVS top level of its own, hood_macro, with the clamp core on VDDG by name and the flow's netlist.
      - signoff run of hood_macro.toml
-     - Open: the macro is not drawn yet (signoff/pending).
+     - Closed (signoff run of hood_macro.toml in the CI run): layout/hood.tcl draws the macro, joining
+       VDDG_ESD to VDDG in its own rail metal, and spice/hood_macro.spice, with the clamp core on VDDG by name and
+       the flow's final netlist (190 kit cells), matches it; DRC 0, the LEF check passes, cdm_macro is met at the
+       four corners (1.651 V at worst, ss_hot), and the planted fault macro_rail_on_vss_plate, the rail's plate drawn
+       over the core's VSS plate, is caught by LVS.
 
 5. Minor points of the review beyond the specification
 ------------------------------------------------------

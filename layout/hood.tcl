@@ -4,8 +4,8 @@
 # Floorplan: the sequencer's routed block at the left, a column of kit buffers beside it, the header in the middle and
 # the clamp core at the right, between the header and the VDDG pin; the power-good block lies turned over the
 # sequencer, its pins to the left. VSS runs along the bottom and VDD over the power-good block, both on TopMetal2, and
-# VDDG comes out at the right edge on the clamp core's plate. Every wire is placed here; the blocks are read from their
-# GDS as they are and copied unchanged into the macro's.
+# VDDG leaves on a TopMetal2 bar along the right edge, beside the clamp core. Every wire is placed here; the blocks are
+# read from their GDS as they are and copied unchanged into the macro's.
 
 # ======================================================================================================================
 # Settings
@@ -28,7 +28,6 @@ set seq_at         {10 21}
 set header_at      {151.035 45}
 set esd_at         {300.6 12.6}
 set pg_at          {10 192.8}
-set pg_width       52.8
 
 # Kit buffers: one column at x, from y up, in the order of the sequencer's right-edge pins
 set column_at      {127 24}
@@ -41,7 +40,8 @@ set cell_pins [dict create \
     sg13g2_buf_1 {A {0.335 0.635 1.94 2.24} X {1.33 1.57 2.3 2.7} width 1.92}]
 set row_height     3.78
 
-# Header, as hood_header.tcl draws it: TopMetal2 plates (net, y1, y2) and TopMetal1 straps (x1, 6 um wide), VDDG first
+# Header, as hood_header.tcl draws it: TopMetal2 plates (net, y1, y2), and TopMetal1 straps (x1, 6 um wide), VDDG and
+# VDD in turn from the first
 set header_plates  {VDD -1.6 14.31 VDDG 19.31 35.22 VDD 40.22 56.13 VDDG 61.13 77.04}
 set header_straps  {32.66 40.8 48.95 57.09 65.23 73.38 81.52 89.66 97.81 105.95 114.09 122.24 130.38}
 set header_right   136.38
@@ -153,9 +153,12 @@ set seq       [lef_view $flow_dir/hood_seq.lef]
 set header    [gds_labels $out_dir/hood_header.gds]
 set pg_labels [gds_labels $out_dir/hood_pg.gds]
 
-# A block redrawn with its pins moved stops the script here, before any wire misses them.
-foreach {name label} {SEG_ON0 SEG_ON0 VSS VSS VDD VDD} {
+# A block redrawn with its pins renamed or its VSS line moved stops the script here, before any wire misses them.
+foreach label {SEG_ON0 SEG_ON1 SEG_ON2 SEG_ON3 SEG_ON4 VSS} {
     if {![dict exists $header $label]} {error "hood_header has no $label label"}
+}
+foreach label [dict keys $pg_pin_width] {
+    if {![dict exists $pg_labels $label]} {error "hood_pg has no $label label"}
 }
 if {abs([lindex [dict get $header VSS] 2] - [tcl::mathop::+ {*}$header_vss] / 2) > 0.01} {
     error "hood_header's VSS line has moved"

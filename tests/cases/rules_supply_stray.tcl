@@ -5,57 +5,10 @@
 # expect supply_pieces     = 3 0
 # expect supply_violations = 1 0
 
-proc shape {type left bottom right top} {
-    box {*}[lmap value [list $left $bottom $right $top] {format %.3fum $value}]
-    paint $type
-}
-
-proc tag {name type x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    label $name c $type
-}
-
-# Metal from one level to another with the vias between, each inset by its enclosure
-proc stack {left bottom right top first last} {
-    set inset {0 0.1 0.1 0.1 0.1 0.32 0.5}
-    for {set level $first} {$level <= $last} {incr level} {
-        shape metal$level $left $bottom $right $top
-        if {$level > $first} {
-            set gap [lindex $inset [expr {$level - 1}]]
-            shape via[expr {$level - 1}] [expr {$left + $gap}] [expr {$bottom + $gap}] [expr {$right - $gap}] \
-                [expr {$top - $gap}]
-        }
-    }
-}
-
-proc place {cell x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell
-}
-
-# Leaf: a VSS rail on Metal1 and a VDD rail on Metal2
-load rules_supply_stray_leaf
-shape metal1 0 0 10 1
-tag VSS metal1 5 0.5
-shape metal2 0 4 10 5
-tag VDD metal2 5 4.5
-
-# Two leaves 20 um apart; VSS joined on Metal2 through Via1, VDD on TopMetal2 through every via up
-load rules_supply_stray
-place rules_supply_stray_leaf 0 0
-place rules_supply_stray_leaf 20 0
-shape metal2 4 -3 26 -2
-foreach x {4 24} {
-    shape metal2 $x -3 [expr {$x + 2}] 1
-    stack $x 0 [expr {$x + 2}] 1 1 2
-}
-foreach x {1 21} {
-    stack $x 2 [expr {$x + 4}] 7 2 7
-}
-shape metal7 0 2 28 7
-tag VDD metal7 14 4.5
+source [file join [file dirname [info script]] supply_pair.tcl]
+supply_pair rules_supply_stray 1
 
 # A VDD label whose centre, where the GDS puts its text, lies off its Metal3
-shape metal3 39 19 40 21
+rect m3 39 19 40 21
 box 39um 19um 45um 21um
-label VDD c metal3
+label VDD c m3

@@ -24,8 +24,22 @@ schematics of hood_div, hood_pgcmp and hood_clamp are written by `xschem/gen/sch
 that they equal its output; the other leaves are hand-written. Three blocks are drawn in Magic with the kit's device
 generators, the clamp core by `layout/hood_esd.tcl`, the header by `layout/hood_header.tcl` and the power-good block
 by `layout/hood_pg.tcl`, and every bench of the macro simulates their extractions (capacitance only; the core's and
-the header's fingers merged). The sequencer's routed layout and the whole macro are not drawn into the macro yet
-(signoff/pending).
+the header's fingers merged). The whole macro is drawn too: `layout/hood.tcl` places the three blocks, six kit
+buffers and the sequencer's routed block from the kit's OpenROAD flow, wires them, and writes the GDS and the LEF.
+
+The table below lists the macro's views and the make target that builds each (all into build/).
+
+| View | File | Built by |
+|---|---|---|
+| Schematic, the LVS level | spice/hood_macro.spice over spice/hood_core.spice, the blocks' levels and the xschem leaves, with the flow's final netlist as kit cells (build/macro/hood_seq.spice) | `make netlists macro` |
+| Schematic, the benches' level | spice/hood.spice (VDDG_ESD a pin of its own, the sequencer in d_cosim or synthesised) | `make netlists cosim syn` |
+| Layout | build/layout/hood_macro.gds from layout/hood.tcl; picture doc/hood_macro_layout.png | `make macro`; `make layout-png` |
+| LEF abstract | build/layout/hood_macro.lef, written by Magic from the layout | `make macro` |
+| Extracted netlist | build/extracted/hood_macro.spice (capacitance only), as signoff simulates it in cdm_macro | `make macro-extract` |
+| Real-number model | model/hood_rnm.sv, with its parameters fitted from block runs at each corner | `make sim BENCH=model CORNER=tt` |
+| Sequencer | rtl/hood_seq.sv; its routed block build/flow/results/ihp-sg13g2/hood_seq/base/6_final.gds | `make macro` (or `make flow`) |
+
+The cells are listed below.
 
 | Cell | File | Contents |
 |---|---|---|
@@ -39,7 +53,9 @@ the header's fingers merged). The sequencer's routed layout and the whole macro 
 | hood_pg | spice/hood_pg.spice, layout/hood_pg.tcl | the power-good block: divider and comparator as one cell, with dummies for matching; drawn, 52.8 x 244.0 um |
 | hood_header | spice/hood_header.spice, layout/hood_header.tcl | trickle cell and three main segments, 7.86 mm in all; drawn, 147.7 x 105.2 um |
 | hood_esd | spice/hood_esd.spice, layout/hood_esd.tcl | clamp core: detector, inverter, clamp; drawn, 83 x 75 um |
-| hood_core, hood | spice/hood.spice | the analog core with its kit buffers, and the macro with the sequencer |
+| hood_core | spice/hood_core.spice | the analog core: header, clamp core, power-good block and their six kit buffers |
+| hood | spice/hood.spice | the macro as the benches simulate it, VDDG_ESD a pin joined to VDDG through the bench's probe |
+| hood_macro | spice/hood_macro.spice, layout/hood.tcl | the macro as drawn, the clamp core on VDDG by name; 390.0 x 192.8 um |
 | hood_seq | rtl/hood_seq.sv | sequencer; in d_cosim (spice/hood_seq_cosim.spice) or synthesised to kit cells |
 
 The drawn blocks are shown below. The clamp core: the MIM units at the top, the trigger below them, the finger array
@@ -54,25 +70,33 @@ the divider's units between two dummy units (right).
 
 ![Power-good block layout](doc/hood_pg_layout.png)
 
+The whole macro: the sequencer's routed block at the left with the column of kit buffers beside it, the header in the
+middle and the clamp core at the right, next to the VDDG pin (the bar on the right edge); the power-good block lies
+turned at the top left, under the VDD band, and the VSS band runs along the bottom.
+
+![Macro layout](doc/hood_macro_layout.png)
+
 ## 2. Results
 
-The table gives every row of the specification, and the project's own rows, with the figure at the typical corner
-(tt, 1.2 V, 27 C) and the worst over the corners each row names. Every figure is from CI on a clean clone at commit
-c6f178e (`bash .ci/run`, empty HOME; 9.6 minutes on 8 cores) unless the source says otherwise. That run signed off
-all four configurations: SIGNOFF PASS for signoff/hood.toml (28 of 28 rows, 3 planted faults caught),
-signoff/hood_esd.toml (the clamp core: DRC 0, LVS match, cdm_core, 1 fault caught), signoff/hood_header.toml (the
-header: DRC 0, LVS match, header_drop_block and s0a_current, 2 faults caught) and signoff/hood_pg.toml (the
-power-good block: DRC 0, LVS match, pg_trip_block, 1 fault caught). In hood.toml the drawn cells are exactly
-hood_esd, hood_header and hood_pg, each simulated as its extraction (capacitance only; the core's and the header's
-fingers merged); the kit's cells are their SPICE netlists. model_wake compares the real-number model with those
-transistors. The datasheet, doc/datasheet.rst, gives every row at every corner, the curves and the limits of these
-figures.
+The table gives every row of the specification, and the project's own rows, with the figure at the typical corner (tt,
+1.2 V, 27 C) and the worst over the corners each row names. Every figure is from CI on a clean clone at commit 88db9f5
+(`bash .ci/run`, empty HOME; 13.0 minutes on 8 cores, one other simulation beside it) unless the source says
+otherwise. That run signed off all five configurations: SIGNOFF PASS for signoff/hood.toml (28 of 28 rows, 3 planted
+faults caught), signoff/hood_esd.toml (the clamp core: DRC 0, LVS match, cdm_core, 1 fault caught),
+signoff/hood_header.toml (the header: DRC 0, LVS match, header_drop_block and s0a_current, 2 faults caught),
+signoff/hood_pg.toml (the power-good block: DRC 0, LVS match, pg_trip_block, 1 fault caught) and
+signoff/hood_macro.toml (the whole macro: DRC 0, LVS match, LEF, cdm_macro, 1 fault caught); signoff/pending lists
+nothing. In hood.toml the drawn cells are exactly hood_esd, hood_header and hood_pg, each simulated as its extraction
+(capacitance only; the core's and the header's fingers merged); the kit's cells are their SPICE netlists. model_wake
+compares the real-number model with those transistors. The datasheet, doc/datasheet.rst, gives every row at every
+corner, the curves and the limits of these figures.
 
 | Row | Limit | tt | Worst over the row's corners | Source |
 |---|---|---|---|---|
 | cdm_peak: decap peak, 2 A CDM-like pulse | at most 2.8 V | 1.402 V | 1.651 V at ss_hot | extracted core and header |
 | tlp_peak: rail peak, 1.33 A for 100 ns | at most 3.0 V | 1.196 V | 1.353 V at ss_hot | extracted core and header |
 | cdm_core: the core alone on the decap, 2 A | at most 2.8 V | 1.402 V | 1.651 V at ss_hot | extracted core, hood_esd.toml |
+| cdm_macro: the whole drawn macro on the decap, 2 A | at most 2.8 V | 1.402 V | 1.651 V at ss_hot | extracted macro, hood_macro.toml |
 | wake_clamp: clamp current in a wake-up | at most 1 mA | 0.0153 mA | 0.0412 mA at ff_hot | extracted core, header and power-good block |
 | wake_pg: EN to PG | at most 5 us | 3.50 us | 3.78 us at ss_cold | the same |
 | wake_ramp: rail 10% to 90% | 1.5 to 3.0 us | 2.24 us | 2.24 us at tt, 2.38 us at ss_cold | the same |
@@ -95,19 +119,22 @@ figures.
 | seq_bench: failed checks of the sequencer's bench (23 cases) | 0 | 0 | tt only | RTL and model |
 | seq_reset: unknown outputs after reset | 0 | 0 | tt only | synthesised netlist in Icarus |
 | seq_route: routing violations in the kit's flow | 0 | 0 | tt only | routed layout |
-| seq_setup_slow, seq_hold_slow: slack, 5% derate | at least 0 | 9.311 ns, 0.325 ns | the flow's slow corner | routed layout with its parasitics |
-| seq_setup_fast, seq_hold_fast: slack, 5% derate | at least 0 | 9.726 ns, 0.095 ns | the flow's fast corner | routed layout with its parasitics |
+| seq_setup_slow, seq_hold_slow: slack, 5% derate | at least 0 | 9.267 ns, 0.297 ns | the flow's slow corner | routed layout with its parasitics |
+| seq_setup_fast, seq_hold_fast: slack, 5% derate | at least 0 | 9.714 ns, 0.098 ns | the flow's fast corner | routed layout with its parasitics |
 | mode_short to mode_powerup: failed checks of six mode changes | 0 | 0 each | tt only | extracted blocks (section 2.1) |
 
 header_drop_block and s0a_current are the header's own rows (signoff/hood_header.toml), pg_trip_block the power-good
-block's (signoff/hood_pg.toml); sleep_tt, sleep,
+block's (signoff/hood_pg.toml) and cdm_macro the drawn macro's (signoff/hood_macro.toml); sleep_tt, sleep,
 sleep_header, pg_restart_false, pg_trip_corners and pg_trip_sigma are rows of hood.toml beyond the specification.
 The specification's 30 mV drop is met with the header alone held to 20 mV, so that its metal from the VDD pin to the
-VDDG pin has 3 mV left (a hand estimate of that metal gives 38 to 67 mohm at 105 C, against 0.15 ohm;
-doc/design-notes.md, section 9). The tt figure of leak, whose row names ff_hot, is from `signoff sim
-signoff/hood.toml leak --corner tt` at commit fd979a4 (0.184 uA; the bench holds neither the header nor the
-power-good block). The project's own rule script gives LU.b 5.1 um at worst on the core, 7.7 um on the header and
-11.6 um on the power-good block (limit 20 um) and no wide-metal spacing error on any (`make rules`, same CI run).
+VDDG pin has 3 mV left. A hand estimate of that metal on the drawn macro, the header's own and the macro's rail
+metal, gives 107 mohm at 105 C with the kit's typical values and 160 mohm with its high ones, against 0.15 ohm: 2.1 to
+3.2 mV at 20 mA, so the header and its metal drop 18.9 to 20.0 mV at ss_hot (doc/design-notes.md, sections 9 and 11).
+The tt figure of leak, whose row names ff_hot, is from `signoff sim signoff/hood.toml leak --corner tt` at commit
+fd979a4 (0.184 uA; the bench holds neither the header nor the power-good block). The project's own rule script gives
+LU.b 5.1 um at worst on the core, 7.7 um on the header and 11.6 um on the power-good block and the macro (limit
+20 um), no wide-metal spacing error on any, and each supply's labels on one piece of metal in each (`make rules`,
+same CI run).
 
 The figures beside the rows, from the same run of signoff/hood.toml:
 
@@ -174,8 +201,9 @@ at 63 mV; pg_restart_false is 0 at every crossing.
 
 ### 2.3 Planted faults
 
-Seven faults are planted, each a patch that signoff applies to a copy of the project, and all seven are caught. A
-fault in a drawn block patches its layout script and its schematic together, and its build redraws the block. In hood.toml, tests/faults/header_well_on_rail.patch ties the main segments' n-well to the
+Eight faults are planted, each a patch that signoff applies to a copy of the project, and all eight are caught. A
+fault in a drawn block patches its layout script and its schematic together, and its build redraws the block. In
+hood.toml, tests/faults/header_well_on_rail.patch ties the main segments' n-well to the
 gated rail: the well diodes then carry 1.58 A into a shorted rail and mode_short fails (4 failed checks);
 tests/faults/seq_loss_filter_short.patch makes the sequencer's loss filter count one sample short, which seq_bench
 catches; tests/faults/pg_switch_gate_inverted.patch draws the comparator's bias switch with its gate on PG_EN in place
@@ -184,7 +212,9 @@ hood_header.toml, tests/faults/trickle_ballast_half.patch draws S0a's ballast at
 s0a_current reads 0.85 to 1.34 mA against 0.8 mA; tests/faults/header_gate_off_driver.patch stops one segment's gate
 spine short of its driver, which LVS finds. In hood_esd.toml, tests/faults/clamp_row_off_gate_bus.patch leaves one
 row of clamp fingers off the gate bus, which LVS finds. In hood_pg.toml, tests/faults/pg_tap_wrong_unit.patch draws
-TAP one divider unit down, which LVS finds.
+TAP one divider unit down, which LVS finds. In hood_macro.toml, tests/faults/macro_rail_on_vss_plate.patch places the
+macro's VDDG plate over the clamp core by the core's VSS plate in place of its VDDG_ESD plate, which shorts the rail
+to VSS, and LVS finds it.
 
 ### 2.4 Model, sequencer and datasheet
 
@@ -195,7 +225,8 @@ hot corners the rest is the idle rail, set by the balance of the header's and th
 benches/model/cmp_on.sp). The sequencer's bench, tb/hood_seq_tb.sv, runs 23 cases around the RTL and the model; its
 reset test
 runs the synthesised netlist on the kit's cell models; flow/hood_seq_flow.tcl takes it through the kit's stock
-OpenROAD flow to a routed 113 x 113 um layout. doc/datasheet.rst holds the figures at every corner, the detector's
+OpenROAD flow to a routed 114.7 x 114.7 um layout, its pins fixed where the macro's wires meet them
+(flow/hood_seq_pins.tcl). doc/datasheet.rst holds the figures at every corner, the detector's
 time constant and lag window, the trip histogram and the curves (doc/wake.png, cdm.png, tlp.png, trip.png), and the
 limits of the figures.
 
@@ -215,7 +246,7 @@ a shorted or loaded rail never meets the 7.86 mm of main header.
 |---|---|---|
 | VDD, VSS | supply | always-on supply, 1.08 to 1.32 V, 0 to 105 C |
 | VDDG | gated supply | lane rail, header output and divider input |
-| VDDG_ESD | gated supply | the clamp core's rail pin, joined to VDDG by the rail metal |
+| VDDG_ESD | gated supply | the clamp core's rail pin, joined to VDDG by the macro's rail metal; a pin of the benches' level hood only |
 | VREF | analog in | reference, 0.9 x 0.6 x VDD through 10 kohm |
 | CLK | in | 25 MHz clock |
 | RST_N, EN | in | asynchronous active-low reset; wake request |
@@ -225,16 +256,17 @@ a shorted or loaded rail never meets the 7.86 mm of main header.
 ## 5. Use
 
 Build everything from source (xschem netlists, the d_cosim module, the synthesised sequencer, the layouts and
-extractions of the clamp core and the header) and run the main bench, the sequenced wake-up, at the typical corner:
+extractions of the clamp core and the header, the power-good block's layout, and the whole macro with the sequencer's
+routed block, its GDS and LEF) and run the main bench, the sequenced wake-up, at the typical corner:
 
 ```
 make && make sim BENCH=wake CORNER=tt
 ```
 
 Run the tests of the benches' measurements, of the model's fits and of the sequencer bench's driver, the schematic
-generator's check and the rule script on the three drawn blocks, and then the whole sign-off of the four
-configurations, the macro's, the clamp core's, the header's and the power-good block's (`make test` is what CI runs,
-through `.ci/run`):
+generator's check and the rule script on the three drawn blocks and the whole macro, and then the whole sign-off of
+the five configurations, the macro's benches, the clamp core's, the header's, the power-good block's and the drawn
+macro's (`make test` is what CI runs, through `.ci/run`):
 
 ```
 make test
@@ -244,8 +276,9 @@ Some parts run on their own too: `make seqtb` (the sequencer's bench and reset t
 through the kit's OpenROAD flow, into build/flow), `make sim BENCH=model CORNER=ss_hot` (the model against the
 transistors at one corner). Outside CI, `make crossings` runs the crossings and rewrites doc/crossings.rst, `make
 plots` redraws the datasheet's curves from its own bench runs (it installs gnuplot from Debian when it is missing),
-`make layout-png` redraws the layout pictures, and `make header-l` runs one main segment at four gate lengths for the
-design notes' table of drop against off-state current.
+`make layout-png` redraws the layout pictures, `make header-l` runs one main segment at four gate lengths for the
+design notes' table of drop against off-state current, and `signoff sim sweeps/macro_wake.toml wake_macro --corner tt
+--out build/macro_wake` runs the wake bench on the whole extracted macro, its sequencer as the routed kit cells.
 
 The project needs the kit ihp-sg13g2 under `$PDK_ROOT`, xschem, ngspice 45 with its Icarus bridge (ivlng), Icarus
 Verilog, Yosys, Magic, KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl and `signoff`, the

@@ -576,7 +576,7 @@ the kit's high values exactly at the 20 mV the design gives the header. The 0.15
 (107 mohm at 105 C) and is 10 mohm short at the high ones; the TopVia2 fields under the VDD band, 14 cuts a strap,
 are the first thing to widen. At 2 A, the short in ON, the metal drops 0.17 to 0.32 V. The lane's rail is taken to
 meet the VDDG bar along its length; met only at the bar's top, the bar adds up to about 0.1 ohm to the pulse's path.
-The pulse from the pin's lower part reaches the clamp core's plate over under 2 um of the macro's own metal, so
+The pulse from the pin's lower part reaches the clamp core's plate over a few um of the macro's own metal, so
 cdm_macro's figures, and the core's 77 mohm of section 6, stand as they are.
 
 **The whole macro's pulse ran for hours.** cdm_macro simulates the whole extraction, some 3,400 transistors (the
