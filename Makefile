@@ -114,7 +114,6 @@ $(BUILD)/layout/hood_macro.gds $(BUILD)/layout/hood_macro.lef &: layout/hood.tcl
         $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/hood_seq.lef
 	$(draw_macro)
 
-.PHONY: macro-layout
 macro: $(BUILD)/layout/hood_macro.gds $(BUILD)/layout/hood_macro.lef $(BUILD)/macro/hood_seq.spice
 
 # The macro's extraction as signoff makes it for cdm_macro (capacitance only), into build/extracted/hood_macro.spice
@@ -123,6 +122,7 @@ macro-extract: netlists macro
 	signoff extract signoff/hood_macro.toml hood_macro
 
 # The macro redrawn from the blocks and flow views already built, whatever their dates (a fault's build)
+.PHONY: macro-layout
 macro-layout:
 	$(draw_macro)
 
@@ -134,7 +134,7 @@ layout-png: $(BUILD)/layout/hood_esd.gds $(BUILD)/layout/hood_header.gds $(BUILD
 	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_pg -rd size=300x1000 -r layout/plot.py
 	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd cell=hood_macro -rd size=1200x620 -r layout/plot.py
 
-# The project's own LU.b and wide-metal spacing check of the drawn core, header, power-good block and whole macro
+# The project's own LU.b, wide-metal spacing and supply continuity check of the drawn blocks and the whole macro
 rules: layout header-layout pg-layout macro
 	tclsh tests/rules.tcl core
 	tclsh tests/rules.tcl core $(BUILD)/layout/hood_header.gds hood_header
@@ -172,7 +172,7 @@ schematics-check:
 	diff -u xschem/hood_clamp.sch $(BUILD)/gen/hood_clamp.sch
 
 # The five configurations side by side: the clamp core's, the header's, the power-good block's and the drawn macro's
-# runs end inside the leaf configuration's.
+# runs end inside hood.toml's.
 BLOCK_CONFIGS := hood_esd hood_header hood_pg hood_macro
 
 signoff: all

@@ -8,6 +8,11 @@ HOOD whole-macro wake-up bench
 .param vdd=1.2
 .include spice/hood_macro.spice
 
+* Without a shunt, ngspice found the matrix singular at a joint of the power-good block's resistor stripes and then
+* took seconds for each time point from the start. A 1 Tohm shunt on each of its some 1,900 nodes, 2.3 nA at most in
+* all, lets it step.
+.option rshunt=1e12
+
 .include benches/wake_circuit.spice
 xdut   vdd 0 vddg_esd vref clk rst_n en pg timeout hood_macro
 vprobe vddg vddg_esd 0

@@ -527,6 +527,58 @@ turn-off would cut it, at the cost of the fault's response.
 .. image:: wake.png
    :alt: Sequenced wake-up at tt: rail, EN and PG, and the current into the clamp core
 
+The same wake-up was run once on the whole drawn macro, outside CI (`signoff sim sweeps/macro_wake.toml wake_macro
+--corner tt`, at commit 88db9f5's tree, 62 minutes on one core): the macro's extraction with every block unmerged and
+the sequencer as the flow's routed kit cells, where the rows above simulate the three blocks' extractions and the
+sequencer in d_cosim. The table below sets its figures beside the CI run's at tt and the model's. The whole macro has
+no pin at the clamp core, so its probe reads the current into the VDDG pin, and the clamp's own current is not
+measured there; the clamp's gate, 66.9 mV at its peak, keeps it subthreshold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at tt
+     - Whole extracted macro
+     - Rows' benches (CI run)
+     - Model
+   * - t_wake_us, EN to pg_raw's first rise
+     - 2.716
+     - 2.713
+     - 2.708
+   * - t_pg_us, EN to PG
+     - 3.498
+     - 3.499
+     - -
+   * - t_ramp_us, rail 10% to 90%
+     - 2.243
+     - 2.240
+     - -
+   * - lag_max_mv, rail less N_RC
+     - 153.0
+     - 152.2
+     - -
+   * - vng_peak_mv, clamp gate
+     - 66.9
+     - 58.1
+     - -
+   * - vstep_s1_mv, rail step at S1
+     - 72.9
+     - 72.6
+     - -
+   * - drop_load_mv, 20 mA in ON
+     - 12.06
+     - 12.05
+     - -
+   * - failures
+     - 0
+     - 0
+     - -
+
+The model's wake-up time is 0.31% short of the whole macro's, against 0.18% of the rows' transistors. The clamp's gate
+rises 9 mV more, from the routes that the whole extraction adds to the detector's and the inverter's nodes; the
+timing moves by 3.4 ns at most.
+
 6. The clamp under stress
 -------------------------
 
@@ -1352,8 +1404,8 @@ the clamp core, the header and the power-good block are their extracted layouts)
   to 7 from its own runs of the wake, cdm and tlp benches by `signoff sim` at tt and ss_hot and of the trip bench at
   ss_cold. It installs gnuplot from Debian when it is missing.
 - `make layout-png`: the layout pictures of section 13.
-- `signoff sim sweeps/macro_wake.toml wake_macro --corner tt`, outside CI, at commit 88db9f5's tree: the whole
-  extracted macro's wake-up of section 5.
+- `signoff sim sweeps/macro_wake.toml wake_macro --corner tt`, outside CI, at commit 88db9f5's tree with the deck's
+  shunt option of the next commit (62 minutes on one core): the whole extracted macro's wake-up of section 5.
 - A rerun of the mode_short_on deck outside CI with the power-good block's schematic before its rework, with the gate of
   S1 saved (design notes, section 9): the header's current after the short's first picoseconds, in sections 9 and 14.
 - The design notes, sections 2 and 4: the comparator's design figures in section 7 and the wake gate's share of the

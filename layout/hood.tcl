@@ -246,7 +246,8 @@ lassign $vdd_spine_x spine_x1 spine_x2
 rect m7 $spine_x1 [expr {$header_y + [lindex $header_plates 1]}] $spine_x2 [expr {[lindex $vdd_band 0] + 1}]
 foreach {net y1 y2} $header_plates {
     if {$net ne "VDD"} continue
-    rect m7 $spine_x1 [expr {$header_y + $y1}] [expr {$header_x + [lindex $header_straps 0] + 1}] [expr {$header_y + $y2}]
+    set plate_x1 [expr {$header_x + [lindex $header_straps 0] + 1}]
+    rect m7 $spine_x1 [expr {$header_y + $y1}] $plate_x1 [expr {$header_y + $y2}]
 }
 
 # ======================================================================================================================

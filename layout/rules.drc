@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------------------------------------------------
-# rules.drc : latch-up tie distance and wide-metal spacing
+# rules.drc : latch-up tie distance, wide-metal spacing and supply continuity
 # ----------------------------------------------------------------------------------------------------------------------
 
 # Run failure

@@ -27,7 +27,7 @@ by `layout/hood_pg.tcl`, and every bench of the macro simulates their extraction
 the header's fingers merged). The whole macro is drawn too: `layout/hood.tcl` places the three blocks, six kit
 buffers and the sequencer's routed block from the kit's OpenROAD flow, wires them, and writes the GDS and the LEF.
 
-The table below lists the macro's views and the make target that builds each (all into build/).
+The table below lists the macro's views and the make target that builds each; all but the picture go to build/.
 
 | View | File | Built by |
 |---|---|---|
@@ -226,7 +226,9 @@ benches/model/cmp_on.sp). The sequencer's bench, tb/hood_seq_tb.sv, runs 23 case
 reset test
 runs the synthesised netlist on the kit's cell models; flow/hood_seq_flow.tcl takes it through the kit's stock
 OpenROAD flow to a routed 114.7 x 114.7 um layout, its pins fixed where the macro's wires meet them
-(flow/hood_seq_pins.tcl). doc/datasheet.rst holds the figures at every corner, the detector's
+(flow/hood_seq_pins.tcl). The whole drawn macro's wake-up at tt, run once outside CI on its extraction with the sequencer as
+the routed kit cells, gives EN to PG 3.498 us and the ramp 2.243 us against the rows' 3.499 and 2.240 us, and EN to
+pg_raw 2.716 us against the model's 2.708 us (doc/datasheet.rst, section 5). doc/datasheet.rst holds the figures at every corner, the detector's
 time constant and lag window, the trip histogram and the curves (doc/wake.png, cdm.png, tlp.png, trip.png), and the
 limits of the figures.
 

@@ -579,9 +579,19 @@ meet the VDDG bar along its length; met only at the bar's top, the bar adds up t
 The pulse from the pin's lower part reaches the clamp core's plate over a few um of the macro's own metal, so
 cdm_macro's figures, and the core's 77 mohm of section 6, stand as they are.
 
-**The whole macro's pulse ran for hours.** cdm_macro simulates the whole extraction, some 3,400 transistors (the
-sequencer's cells, the header's and the clamp's fingers unmerged) and 14,000 capacitors. With ngspice's default
-sparse solver the four corners had not finished after 12 minutes, and a test with the fingers merged reached 0.13 ns
-of the 15 ns in 6 minutes. With KLU (`klu` in hood_macro.toml's spice options) one corner takes under two minutes, and the
+**The whole macro's pulse did not finish.** cdm_macro simulates the whole extraction, some 3,400 transistors (the
+sequencer's cells, the header's and the clamp's fingers unmerged) and 14,000 capacitors. With ngspice's default sparse
+solver the four corners had not finished after 12 minutes, and a test with the fingers merged reached 0.13 ns of the
+15 ns in 6 minutes. With KLU (`klu` in hood_macro.toml's spice options) one corner takes under two minutes, and the
 cdm bench of hood.toml gives the same figures with either solver to five digits (1.40151 V at tt). KLU is kept to
-hood_macro.toml; tool-notes.md's warning on it concerns .noise, which that configuration does not run.
+hood_macro.toml: KLU breaks ngspice's .noise, which that configuration does not run.
+
+**The whole macro's wake-up stalled at its start.** benches/wake_macro.sp runs the wake bench on the whole extraction
+(outside CI, sweeps/macro_wake.toml). ngspice found the matrix singular at a joint of the power-good block's resistor
+stripes, and then took 2 to 3 seconds for each time point: 84 points, 0.25 ns, in 3 minutes. With a 1 Tohm shunt on
+every node (`.option rshunt=1e12`, 2.3 nA at most over its some 1,900 nodes) the same deck reached 220 ns in 2 minutes,
+and the whole 8.2 us ran in 62 minutes at tt. It gives EN to PG 3.498 us, the ramp 2.243 us, EN to pg_raw 2.716 us,
+the lag 153.0 mV, the clamp's gate 66.9 mV and 0 failures, against 3.499 us, 2.240 us, 2.713 us, 152.2 mV and 58.1 mV
+in the CI run's benches, where the sequencer runs in d_cosim and only the three blocks are extracted; the model gives
+2.708 us. The macro's probe is at its VDDG pin, so that run does not measure the clamp's own current.
+
