@@ -1,22 +1,11 @@
 * ----------------------------------------------------------------------------------------------------------------------
 * cdm_macro.ctl : figures of the cdm_macro bench
 * ----------------------------------------------------------------------------------------------------------------------
+.include benches/meas/cdm_peaks.ctl
+
+* The probe sits at the macro's VDDG pin and reads all the current into it.
 .control
-run
-meas tran vdecap_max  max v(vdecap)
-meas tran vrail_max   max v(vddg)
-meas tran vdd_max     max v(vdd)
 meas tran imacro_max  max i(vprobe)
-meas tran vng_max     max v(xdut.xcore.xesd.n_g)
-* A failed measure leaves its vector undefined, and each let below then stops the run with an error.
-let vdecap_peak_v = vdecap_max
-let vrail_peak_v  = vrail_max
-let vdd_peak_v    = vdd_max
 let imacro_peak_a = imacro_max
-let vng_peak_v    = vng_max
-echo "vdecap_peak_v = $&vdecap_peak_v"
-echo "vrail_peak_v = $&vrail_peak_v"
-echo "vdd_peak_v = $&vdd_peak_v"
 echo "imacro_peak_a = $&imacro_peak_a"
-echo "vng_peak_v = $&vng_peak_v"
 .endc

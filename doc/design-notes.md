@@ -547,7 +547,10 @@ was found by reading the script once the power-good block's stack had failed. A 
 (KLayout connectivity of Metal1 to TopMetal2 and the vias between) then showed each supply in one piece, and the rule
 script now checks every drawn block and the macro this way: the labels of VDD, VSS and VDDG at every level, the kit
 cells' rail labels among them, must stand on one piece of metal each (2,186 labels in three pieces on the macro;
-tests/cases/rules_supply_split.tcl is the case LVS misses).
+tests/cases/rules_supply_split.tcl is the case LVS misses). Its first run read 2,180 of those labels as standing on no metal:
+KLayout's Ruby API applied the placement to a label's position as to a vector, without its displacement, so every kit
+cell's label was probed at the cell's own origin. The position is made a point before it is moved; with the old
+transform tests/cases/rules_supply_split.tcl would read its two VSS rails as one piece and fail.
 
 **The first VDDG rail was narrow.** The clamp core's own VDDG_ESD plate, 13.6 um of TopMetal2, carried the lane's
 current 83 um to the pin: about 67 mohm by hand, 1.3 mV at 20 mA. Over the core the macro now widens that plate to
@@ -595,3 +598,9 @@ the lag 153.0 mV, the clamp's gate 66.9 mV and 0 failures, against 3.499 us, 2.2
 in the CI run's benches, where the sequencer runs in d_cosim and only the three blocks are extracted; the model gives
 2.708 us. The macro's probe is at its VDDG pin, so that run does not measure the clamp's own current.
 
+**The pulse on the whole macro, read as a waveform.** The cdm_macro deck of the CI run at commit 310e83c, rerun at
+ss_hot outside CI with its waves written: the pulse rises from 1.0 to 1.2 ns, the decap passes 1.25 V at 2 ns and
+creeps up to 1.651 V as the pulse ends at 6.2 ns, the current into the pin settling at 1.966 A. N_G follows the rail
+within 12 mV from 2.5 ns on, so the clamp carries the pulse with its gate at its drain; after the pulse the clamp,
+still on, takes the decap down to 0.42 V by 14.5 ns. The floating VDD, charged through the header's drain junctions,
+peaks at 1.43 V and holds near 1.0 V. Nothing rings, and the peak is the pulse's end, not an overshoot.
