@@ -1,15 +1,17 @@
 HOOD quiescent current bench: the sequencer alone on the kit's cells
 * ----------------------------------------------------------------------------------------------------------------------
-* logic.sp : supply current of the synthesised sequencer in ON, loaded as in the macro
+* logic.sp : supply current of the sequencer in ON, as the macro places it, loaded as in the macro
 * ----------------------------------------------------------------------------------------------------------------------
 * Run by benches/iq/run.tcl in its run folder, where iq_inc.spice holds the corner's models and the cells. EN rises
 * before the first clock edge and pg_raw long before WAIT, so the logic steps from reset through RAMP, one cycle of
 * WAIT and the three steps to ON in 43 cycles (1.74 us), and its clock gate shuts one cycle later. The current is
 * averaged over five whole cycles from the next one, with PG high and the gated clock (gclk) held low.
 .include iq_inc.spice
-.include build/syn/hood_seq.spice
-* KLU: at tt the run took 312 s in place of 409 s with ngspice's own solver, for 2.2542 uA against 2.2555 uA
-.options klu
+.include build/macro/hood_seq.spice
+* KLU: at tt the run took 312 s in place of 409 s with ngspice's own solver, for 2.2542 uA against 2.2555 uA.
+* reltol 3e-4 in place of the sign-off's 1e-4: at tt the run took 485 s in place of 908 s, for 10.125 uA against
+* 10.087 uA (1e-3: 284 s, 10.262 uA), a difference far under the row's 20 uA (design notes, section 5).
+.options klu reltol=3e-4
 .param t_clk=40n t_rst=2n t_en=8n t_raw=0.2u t_from=1.81u t_to=2.01u
 .csparam vnom={vdd}
 .csparam t_from={t_from}
@@ -30,8 +32,9 @@ xenbuf  en en_src vdd_bench 0 sg13g2_buf_1
 vraw    raw_src 0 pwl(0 0 {t_raw} 0 {t_raw+5n} {vdd})
 xrawbuf pg_raw raw_src vdd_bench 0 sg13g2_buf_1
 
-* The logic, loaded by the next stage in the macro: hood_core's input buffers
-xseq   vdd_logic 0 clk rst_n en 0 pg_raw seg_on0 seg_on1 seg_on2 seg_on3 seg_on4 pg timeout pg_en dis_on hood_seq
+* The logic, the flow's final netlist with its clock tree and hold buffers (the pins in its order, as in
+* spice/hood_macro.spice), loaded by the next stage in the macro: hood_core's input buffers
+xseq   vdd_logic 0 clk dis_on en pg pg_en pg_raw 0 rst_n timeout seg_on0 seg_on1 seg_on2 seg_on3 seg_on4 hood_seq
 xload0 on0 seg_on0 vdd_bench 0 sg13g2_buf_2
 xload1 on1 seg_on1 vdd_bench 0 sg13g2_buf_2
 xload2 on2 seg_on2 vdd_bench 0 sg13g2_buf_2

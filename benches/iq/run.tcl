@@ -7,8 +7,8 @@
 #
 #   core.sp   hood_core (with its kit buffers) woken to ON by the sequencer in d_cosim, which draws no supply
 #             current; the sequencer's output buffers sit on a supply that is not counted
-#   logic.sp  the synthesised sequencer on the kit's cells woken to ON, loaded by hood_core's input buffers on a
-#             supply that is not counted
+#   logic.sp  the sequencer as the macro places it, the flow's final netlist on the kit's cells (clock tree and hold
+#             buffers in), woken to ON, loaded by hood_core's input buffers on a supply that is not counted
 #
 # Both run in SIGNOFF_DIR at once, one ngspice thread each. sum.tcl reads their logs and prints iq_ua, their sum, with
 # iq_core_ua and iq_logic_ua. Any failed run, error, failed measure or missing figure exits non-zero.
@@ -27,8 +27,15 @@ set dir     [setting DIR]
 set header  [setting HEADER]
 set netlist [setting NETLIST]
 set bench::dir $dir
-foreach path [list $header $netlist $stdcell_spice $root/build/syn/hood_seq.spice $root/build/cosim/hood_seq.vvp] {
-    if {![file exists $path]} { fail "no $path (make netlists cosim syn extract)" }
+set seq_spice $root/build/macro/hood_seq.spice
+foreach path [list $header $netlist $stdcell_spice $seq_spice $root/build/cosim/hood_seq.vvp] {
+    if {![file exists $path]} { fail "no $path (make netlists cosim extract macro)" }
+}
+# logic.sp wires the sequencer by position, in the final netlist's pin order (that of spice/hood_macro.spice)
+set seq_pins {VDD VSS CLK DIS_ON EN PG PG_EN PG_RAW QOD RST_N TIMEOUT SEG_ON0 SEG_ON1 SEG_ON2 SEG_ON3 SEG_ON4}
+if {![regexp -line -nocase {^\.subckt\s+hood_seq\s+(.*)$} [read_file $seq_spice] -> pins]
+    || [string toupper [regexp -all -inline {\S+} $pins]] ne $seq_pins} {
+    fail "$seq_spice: hood_seq's pins are not, in order, $seq_pins"
 }
 
 # ----------------------------------------------------------------------------------------------------------------------
