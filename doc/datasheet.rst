@@ -281,11 +281,11 @@ rows "met on the schematic", in the tool's wording; the cells it simulated are t
      - extracted header alone
    * - iq: enabled, unloaded, logic on kit cells
      - at most 20 uA
-     - 5.95 uA
+     - 12.75 uA
      - -
      - -
      - -
-     - extracted blocks, synthesised logic
+     - extracted blocks, the flow's final netlist of the logic; the iq runs of section 15
    * - sleep_tt: the whole macro asleep, QOD low, rail held at 0 V, uA
      - at most 0.5 uA
      - 0.386
@@ -558,14 +558,15 @@ sleeping rail within 4.6 mV of VSS at every corner, and the qod rows time the sa
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The iq bench (benches/iq/run.tcl) wakes the macro and measures it enabled and unloaded in ON, in two halves run side
-by side and added: the analog core woken by the sequencer in d_cosim (iq_core_ua), and the synthesised sequencer on
-the kit's cells, woken alone and loaded by the core's input buffers (iq_logic_ua). The sleep bench
+by side and added: the analog core woken by the sequencer in d_cosim (iq_core_ua), and the sequencer as the macro
+places it, the flow's final netlist on the kit's cells with its clock tree and hold buffers, woken alone and loaded by
+the core's input buffers (iq_logic_ua). The sleep bench
 (benches/sleep.sp) holds the whole macro asleep, EN low and RST_N high with the clock running, QOD low, its logic
 synthesised on the kit's cells on a supply of its own, and the rail held at 0 V by a source that takes the header's
 off-state current; the sleep_qod bench (benches/sleep_qod.sp) is the same with QOD high and nothing holding the rail
 but the discharge leg. Both place spice/hood_core.spice's hood_core, and use the extracted header, core, power-good
-block and discharge leg. The table below gives their figures in uA, from the CI run of section 15, and the iq bench's
-at the three other corners from its own run (section 15).
+block and discharge leg. The table below gives their figures in uA: the sleep figures from the CI run of section 15,
+and the iq bench's at the four corners from its own runs on the tree of commit a263eb3 (section 15).
 
 .. list-table::
    :header-rows: 1
@@ -577,20 +578,20 @@ at the three other corners from its own run (section 15).
      - ss_cold
      - ff_hot
    * - iq_ua: enabled, unloaded, in ON (row iq at tt)
-     - 5.954
-     - 5.245
-     - 4.673
-     - 31.583
+     - 12.749
+     - 11.114
+     - 10.532
+     - 40.739
    * - iq_core_ua: analog core
-     - 2.623
-     - 2.309
+     - 2.624
+     - 2.312
      - 1.771
-     - 25.595
-   * - iq_logic_ua: sequencer on kit cells
-     - 3.331
-     - 2.936
-     - 2.903
-     - 5.988
+     - 25.725
+   * - iq_logic_ua: sequencer, the flow's final netlist on kit cells
+     - 10.125
+     - 8.802
+     - 8.761
+     - 15.014
    * - sleep_ua: whole macro asleep, QOD low, rail held (rows sleep_tt and sleep)
      - 0.386
      - 1.039
@@ -627,11 +628,13 @@ at the three other corners from its own run (section 15).
      - 0.037
      - 21.1
 
-The iq row names tt alone, where the macro draws 5.95 uA against 20 uA: the core 2.62 uA and the logic 3.33 uA. The
-logic draws 1.1 uA more in ON than it did before its wake gate was added, since the wake gate drives the synchronisers'
-and the state clock gate's clock pins from VDD (section 12). At the other corners the iq bench's own run (section 15)
-reads 5.24 uA at ss_hot, 4.67 uA at ss_cold and 31.6 uA at ff_hot, where the clamp's own leakage on the powered rail
-is 19.0 uA (clamp_leak) and most of the core's 25.6 uA; the 20 uA of the row is not applied there. In ON the leg is off
+The iq row names tt alone, where the macro draws 12.75 uA against 20 uA: the core 2.62 uA and the logic 10.13 uA. The
+wake gate's clock runs in ON, and in the flow's final netlist it drives, on every edge, eight sg13g2_buf_4 of the clock
+tree (two of them delay buffers) and the clock pins of the synchronisers and of the state's clock gate (section 12);
+that clock network draws most of the logic's current. The bench takes the logic's cells without the routed block's
+wiring capacitance. At the other corners the iq bench's own runs (section 15) read 11.11 uA at ss_hot, 10.53 uA at
+ss_cold and 40.7 uA at ff_hot, where the clamp's own leakage on the powered rail is 19.0 uA (clamp_leak) and most of
+the core's 25.7 uA; the 20 uA of the row is not applied there. In ON the leg is off
 and its buffer's output low, so the quick discharge adds only the buffer's and the gate's leakage.
 
 Both sleep goals are rows, and both are met with QOD low and with QOD high: 0.386 and 0.390 uA against 0.5 uA at tt
@@ -1484,9 +1487,10 @@ on the wake gate, a kit clock gate (sg13g2_lgcp_1) on CLK whose GATE is EN and R
 between, so its clock carries whole high phases only, its first rise is CLK's first rise after EN, and S0a still
 comes on the third clock edge after EN. While the lane sleeps it holds that clock low, so the run flops, the pg_raw
 synchroniser and the state's clock gate stop. The state, filter and output flops sit behind that second clock gate,
-which shuts in ON while pg_raw is high and opens on the first low sample. The logic draws 3.33 uA idle in ON (iq,
-tt), since the wake gate drives the synchronisers' and the state gate's clock pins from VDD, and 0.327 uA asleep at
-tt and 2.16 uA at ff_hot (sleep).
+which shuts in ON while pg_raw is high and opens on the first low sample. The logic draws 10.13 uA idle in ON (iq,
+tt, the flow's final netlist): the wake gate's clock runs in ON and drives, on every edge, eight sg13g2_buf_4 of the
+flow's clock tree (two of them delay buffers) and the clock pins of the synchronisers and of the state's clock gate.
+It draws 0.327 uA asleep at tt and 2.16 uA at ff_hot (sleep).
 
 Two command benches of signoff/hood.toml judge it once, at tt. seqtb runs a self-checking SystemVerilog bench
 (tb/hood_seq_tb.sv) around the RTL and the real-number model of section 11, and a reset test (tb/hood_seq_reset_tb.sv)
@@ -1844,8 +1848,8 @@ these runs:
   flow's slacks. CI at commit f30fb35, before the decap select (753 s), gave the quick discharge's figures within
   0.5% of these.
 
-  - signoff/hood.toml: every row of section 4 but cdm_core, header_drop_block, s0a_current, pg_trip_block and
-    dis_leaf_current, the figures beside them, iq at tt and the sleep figures at every corner (section 4.1), the
+  - signoff/hood.toml: every row of section 4 but iq, cdm_core, header_drop_block, s0a_current, pg_trip_block and
+    dis_leaf_current, the figures beside them, the sleep figures at every corner (section 4.1), the
     wake-up and the quick discharge of section 5, the comparator's figures of section 7, the detector's figures of
     section 8, the mode changes of section 9, the model's figures of section 11 and the sequencer's of section 12.
     Verdict SIGNOFF PASS hood: 48 of 48 rows met, the stretch rows clamp_leak, pg_trip_corners, pg_trip_sigma and
@@ -1896,8 +1900,9 @@ these runs:
   - macro_rail_on_vss_plate (hood_macro.toml): the macro's VDDG plate over the clamp core placed by the core's VSS
     plate in place of its VDDG_ESD plate, in the macro's layout script alone; VDDG is shorted to VSS and LVS fails.
 
-- `signoff sim signoff/hood.toml iq --corner ss_hot,ss_cold,ff_hot`, outside CI, on the tree of commit f30fb35: iq at
-  the three other corners (section 4.1).
+- `signoff sim signoff/hood.toml iq --corner C --out build/iq_C`, once for each of tt, ss_hot, ss_cold and ff_hot, four
+  runs side by side, on the tree of commit a263eb3: iq at the four corners (sections 4 and 4.1), the row's figure at
+  tt; outside CI for the other three.
 - `signoff sim signoff/hood.toml wake qod --corner ss_hot,ss_cold --at t_clk=50e-9` and `... --corner ff_hot --at
   t_clk=30e-9`, outside CI, on the tree of commit f30fb35: the clock range of section 5.2; and an OpenSTA run of the
   flow's two timing sessions on its routed layout with the SDC's period at 30 ns, outside CI.

@@ -66,11 +66,11 @@ macro; every figure of hood.toml's rows in it equals that of the CI run at commi
        30 uA.
      - High
      - Only the synchronisers and the pg_raw filter are clocked in ON, the rest behind the kit's clock gate. The
-       iq bench runs the synthesised sequencer on the kit's cell netlists.
+       iq bench runs the sequencer as the macro places it, the flow's final netlist, on the kit's cell netlists.
      - iq at tt: iq_ua and iq_logic_ua
-     - Closed at tt (signoff run of hood.toml in the CI run): iq_ua 5.95, of which the logic on the kit's cells
-       3.33 (iq_logic_ua) and the analog core 2.62, each from a run of its own (8.85 with the earlier divider and
-       comparator). A scratch run of the synthesised
+     - Closed at tt (`signoff sim signoff/hood.toml iq --corner tt` on the tree of commit a263eb3): iq_ua 12.75, of
+       which the logic on the kit's cells 10.13 (iq_logic_ua), most of it the flow's clock tree on the wake gate's
+       clock, and the analog core 2.62, each from a run of its own. A scratch run of the synthesised
        sequencer alone with the clock stopped in ON, outside CI and not committed as a bench, read 0.024 uA for
        the logic against 2.25 uA clocked.
    * - R5
@@ -301,8 +301,8 @@ run that closes it, and where it stands.
      - Measure each on the built design.
      - Closed: the restart from PG_EN is 93 to 207 ns on the drawn block (pg_on, and pg_restart_false 0 at every
        corner); mode_powerup
-       passes at 1 us and 20 ns (rail 6.6 and 6.5 mV); Iq is 5.95 uA at tt, the logic's wake gate adding 1.1 uA
-       to the estimate (the CI run).
+       passes at 1 us and 20 ns (rail 6.6 and 6.5 mV); Iq is 12.75 uA at tt with the flow's final netlist of the
+       logic, its clock tree running in ON (the iq runs on the tree of commit a263eb3).
 
 
 6. Points from the review at the landing of the drawn blocks
@@ -355,9 +355,9 @@ cores), where every bench of hood.toml simulates the four drawn leaves' extracti
        the comparator's 10 mV step delay 308 ns at ss_hot against its 300 ns budget; the model's worst error up
        from 0.77% to 2.00%.
      - Each rerun, fixed or recorded; one definition of hood_core.
-     - Closed. Iq at ss_hot, ss_cold and ff_hot: 5.24, 4.67 and 31.6 uA (`signoff sim signoff/hood.toml iq` on the
-       tree of commit f30fb35, outside CI), the last with the clamp's own leakage on the powered rail, 19.0 uA, in it;
-       the row names tt alone, 5.95 uA in the CI run. benches/sleep.sp and benches/sleep_qod.sp place
+     - Closed. Iq at ss_hot, ss_cold and ff_hot: 11.11, 10.53 and 40.7 uA (`signoff sim signoff/hood.toml iq` on
+       the tree of commit a263eb3, outside CI), the last with the clamp's own leakage on the powered rail, 19.0 uA, in
+       it; the row names tt alone, 12.75 uA. benches/sleep.sp and benches/sleep_qod.sp place
        spice/hood_core.spice's hood_core (benches/sleep_circuit.spice). The delay: the rppd bodies' capacitance is not
        counted twice (design notes, section 12); the comparator's output node was redrawn on a track of its own, 17.0 to
        12.0 fF, and the delay is 267.6 to 284.4 ns at ss_hot and 261.3 to 282.4 ns at ss_cold over the 40 samples (trip,
@@ -419,3 +419,17 @@ Minor points of that review, each run:
   rejects, so benches/sleep_qod.sp runs the rail free and its rows judge the supply current with the rail within 50 mV
   of VSS (4.61 mV at ff_hot, the CI run); the overlap as the header turns off while the leg turns on draws 8.0 to 12.5
   pC from VDD in the 100 ns after EN falls (stretch row qod_charge, goal 1 nC).
+
+8. Corrections of the documents
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 95
+
+   * - Id
+     - Correction
+   * - C1
+     - The iq row was simulated on the sequencer before clock-tree synthesis, 5.95 uA at tt. The bench now runs the
+       flow's final netlist, as the macro places it: 12.75 uA, the wake clock's tree drawing most of the logic's
+       10.13 uA.

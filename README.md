@@ -125,7 +125,7 @@ and the limits of these figures.
 | header_drop: 20 mA, every segment on | at most 30 mV | 12.0 mV | 16.80 mV at ss_hot | extracted header in the macro; tt from the wake bench's drop_load_mv |
 | header_drop_block: the same on the header alone | at most 30 mV (budget 20 mV) | - | 16.80 mV at ss_hot | extracted header, hood_header.toml |
 | s0a_current: S0a alone into a grounded rail | at most 0.8 mA | 0.579 mA | 0.710 mA at ff_hot | extracted header, hood_header.toml |
-| iq: enabled, unloaded, logic on kit cells | at most 20 uA | 5.95 uA: core 2.62, logic 3.33 | tt only | extracted blocks, synthesised logic |
+| iq: enabled, unloaded, logic on kit cells | at most 20 uA | 12.75 uA: core 2.62, logic 10.13 | tt only | extracted blocks, the flow's final netlist of the logic; `signoff sim` on the tree of commit a263eb3 |
 | sleep_tt: the whole macro asleep, QOD low, rail at 0 V, clock running | at most 0.5 uA | 0.386 uA | tt only | the same |
 | sleep: the same at every corner | at most 10 uA | 0.386 uA | 9.84 uA at ff_hot | the same |
 | sleep_qod_tt: asleep with QOD high, the rail free on the discharge leg | at most 0.5 uA | 0.390 uA | tt only | the same |
@@ -203,12 +203,14 @@ macro asleep (EN low, RST_N high, QOD low, the clock running, the rail held at 0
 kit's cells) draws 0.386 uA at tt and 9.84 uA at ff_hot, where the header's 7.18 uA is most of it; 0.31 uA of the
 logic's 0.33 uA at tt is the clock gate's own clock input. With QOD high and the rail free it draws 0.390 and 9.87 uA,
 the discharge leg holding the rail at 4.6 mV at ff_hot. The quick discharge's kit buffer and gate add 0.028 uA at ff_hot
-and the trickle's twins 0.086 uA, which leaves 0.13 uA of the sleep row. In ON the macro draws 5.95 uA at tt: the
-divider, 1.22 Mohm, and the comparator about 2.2 uA of it, and the logic 3.33 uA, 1.1 uA more than before since its
-clock gate drives the synchronisers' clock from VDD. At the other corners the iq bench gives 5.24 uA at ss_hot, 4.67 uA
-at ss_cold and 31.6 uA at ff_hot, where the clamp's own leakage on the powered rail is 19.0 uA (`signoff sim
-signoff/hood.toml iq --corner ss_hot,ss_cold,ff_hot` on the tree of commit f30fb35, outside CI); the 20 uA that the
-specification sets applies at tt alone.
+and the trickle's twins 0.086 uA, which leaves 0.13 uA of the sleep row. In ON the macro draws 12.75 uA at tt: the
+analog core 2.62 uA, of which the divider, 1.22 Mohm, and the comparator draw about 2.2 uA, and the logic 10.13 uA. The
+iq bench simulates the logic as the macro places it, the flow's final netlist on the kit's cells, without the routed
+block's wiring capacitance. The wake gate's clock runs in ON, and in that netlist it drives, on every edge, eight
+sg13g2_buf_4 of the clock tree (two of them delay buffers) and the clock pins of the synchronisers and of the state's
+clock gate. At the other corners the iq bench gives 11.11 uA at ss_hot, 10.53 uA at ss_cold and 40.7 uA at ff_hot,
+where the clamp's own leakage on the powered rail is 19.0 uA (`signoff sim signoff/hood.toml iq`, one corner a run, on
+the tree of commit a263eb3, outside CI for the three); the 20 uA that the specification sets applies at tt alone.
 
 ### 2.1 Mode changes
 

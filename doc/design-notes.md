@@ -183,6 +183,42 @@ for the same figure within 0.06%, and a 1 ns print step: at 5 ns the core's run 
 clock edge at ss_hot. At ff_hot the split bench reads 35.2 uA (core 30.6, logic 4.6), over the 20 uA that the
 specification sets at tt only; the re-sized drivers leak about 2.5 uA of it.
 
+**The iq bench ran the sequencer before clock-tree synthesis.** benches/iq/logic.sp included build/syn/hood_seq.spice,
+Yosys's netlist, while hood_macro places the flow's final netlist, build/macro/hood_seq.spice, with its clock tree and
+hold buffers. The wake gate's clock runs in ON, and in the final netlist it drives, on every edge, eight sg13g2_buf_4
+(clkbuf_0_wclk, clkbuf_1_0__f_wclk, delaybuf_0_clk, delaybuf_1_clk, clkbuf_regs_0_clk, clkbuf_0_wclk_regs and its
+two leaves), a dummy load (clkload0, an sg13g2_buf_1) and the clock pins of the synchronisers and of the state's clock
+gate. So the row read 5.95 uA at tt (logic 3.33) for a logic that is not the macro's; it held, but on a figure that
+was not the macro's. The fix is in the bench alone: the deck includes the final netlist, wired in its pin order,
+which run.tcl checks. The same deck at tt on both netlists, at the sign-off's reltol 1e-4: 3.331 uA before clock-tree
+synthesis, 10.087 uA on the final netlist. The 6.8 uA between them is the clock network, by reasoning and not by a
+run of its own: the hold buffers sit on paths whose inputs stay still in ON.
+
+The final netlist's run took 908 s at tt with another run beside it, past the bench's 10-minute time-out, and would
+have set CI's length. Its tolerance, at tt on the final netlist (plain ngspice runs of the deck in one folder, two or
+three side by side on 8 cores):
+
+| reltol | iq_logic_ua | Against 3e-5 | Wall time |
+|---|---|---|---|
+| 3e-5 | 10.0844 | - | 1024 s |
+| 1e-4, the sign-off's | 10.0872 | +0.03% | 908 s |
+| 3e-4 | 10.1253 | +0.41% | 485 s |
+| 1e-3 | 10.2624 | +1.77% | 284 s |
+
+The logic deck now runs at reltol 3e-4, 0.4% high against a 20 uA row that it meets at 12.75 uA, and the bench's
+time-out is 20 minutes. With it, `signoff sim signoff/hood.toml iq` on the tree of commit a263eb3, one corner a run,
+four side by side, gives in uA:
+
+| Corner | iq_ua | Core | Logic | Logic's run |
+|---|---|---|---|---|
+| tt | 12.749 | 2.624 | 10.125 | 448 s |
+| ss_hot | 11.114 | 2.312 | 8.802 | 409 s |
+| ss_cold | 10.532 | 1.771 | 8.761 | 482 s |
+| ff_hot | 40.739 | 25.725 | 15.014 | 414 s |
+
+The bench still leaves out the routed block's wiring capacitance, so the drawn macro draws somewhat more than it
+reads; no run of the whole extracted macro in ON is part of the sign-off.
+
 **The sleep bench.** benches/sleep.sp holds the macro asleep from its operating point: EN low, RST_N high, the clock
 running, the rail held at 0 V by a source that takes the header's off-state current, the sequencer synthesised on the
 kit's cells on a supply of its own. With KLU the operating point failed every stepping and fell back to a transient
