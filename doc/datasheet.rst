@@ -653,9 +653,12 @@ A normal wake-up looks like an ESD edge to the clamp's detector, and the detecto
 while the rail is low, where the ramp is steepest and the trigger inverter is subthreshold. The ramp therefore starts on
 S0a alone, whose rppd ballast passes at most 0.8 mA into a grounded rail at every corner (row s0a_current on the
 extracted header: 0.46 to 0.71 mA); should the clamp turn on, the rail falls, the detector's lag reverses and the
-inverter pulls the clamp's gate back, so the clamp can divert at most what S0a supplies. S0b joins 25 cycles (1 us)
-later, once the rail is past about 0.5 V, and the main segments wait until pg_raw, from the comparator that pg_en
-switches on with S0a, has held for 4 cycles, so a shorted or loaded rail never meets the 7.86 mm of main header. Each
+inverter pulls the clamp's gate back, so for the first 25 cycles the clamp can divert at most what S0a supplies. S0b
+joins 25 cycles (1 us) later by count alone, whatever the rail, which in a normal wake-up is then past about 0.5 V;
+from then on a held rail meets both trickle segments (1.68 mA into a short at tt, mode_short). In every wake-up the
+detector keeps the clamp's gate low and its current far under 1 mA (rows wake_clamp and csel_wake_clamp). The main
+segments wait until pg_raw, from the comparator that pg_en switches on with S0a, has held for 4 cycles, so a shorted or
+loaded rail never meets the 7.86 mm of main header. Each
 main segment turns on through a weak 2/2 um pull-down of its gate, a 72 ns edge at tt (the model bench's fit), so the
 rail steps by 64 to 82 mV at S1 over the four corners (vstep_s1_mv). A 90 um last stage turns a segment off within about
 a nanosecond, 0.30 ns to the start of the edge and 0.34 ns for it at tt (the same fit), so that a fault takes the header
@@ -1824,9 +1827,8 @@ Seven limits apply to the figures in this datasheet.
   20 mA load every piece is under about 1% of its figure. The straps are kept as drawn.
 - Every offset is untrimmed. The comparator's trip, VREF's divider ratio and the detector's thresholds are as drawn; the
   trip's spread is the mismatch run of section 7.
-- The quick discharge is judged on 1 nF. The leg is sized for the bench's 1 nF decap: on 2 nF it would take about
-  twice as long, 3.3 to 4.0 us to 10% of VDD, past the 3 us row. The lane decap select for 2 nF, with a second leg, is
-  not built.
+- The quick discharge is judged on 1 nF. The leg is sized for the bench's 1 nF decap; a 2 nF lane needs CSEL high,
+  which adds the second leg (section 5.3).
 - With QOD low the model's wake-up is 1.93% early at ff_hot and 1.36% at ss_hot (section 11), against 0.17% at worst
   with QOD high, the mode row model_wake judges: the model's clamp leakage at a zero gate, which sets the idle rail, is
   11 to 19% low.

@@ -32,7 +32,8 @@ macro; every figure of hood.toml's rows in it equals that of the CI run at commi
        0.16 V with the rail at 0.4 V, the subthreshold inverter lifts N_G by 0.1 to 0.26 V, and the 3 mm clamp
        at 105 C draws from 0.05 to several mA during a normal wake-up.
      - High
-     - Two-step trickle: S0a alone, at most 0.8 mA at every corner, until the rail passes about 0.5 V, then S0b.
+     - Two-step trickle: S0a alone, at most 0.8 mA at every corner, for 25 cycles, by which a normal wake-up's rail
+       is past about 0.5 V, then S0b.
        Lag margin budgeted at every corner, ff_hot binding. Trigger NMOS long enough to hold N_G at a low rail.
      - wake at every corner: iclamp_peak_ma, lag_max_mv, vng_peak_mv; the crossings
      - Closed at the four corners (signoff run of hood.toml in the CI run): iclamp_peak_ma at most 0.0412
@@ -433,3 +434,6 @@ Minor points of that review, each run:
      - The iq row was simulated on the sequencer before clock-tree synthesis, 5.95 uA at tt. The bench now runs the
        flow's final netlist, as the macro places it: 12.75 uA, the wake clock's tree drawing most of the logic's
        10.13 uA.
+   * - C2
+     - README section 3 and datasheet section 5 bounded the clamp's current by S0a after S0b joins, which the count
+       does not ensure; datasheet section 14 called the built 2 nF select unbuilt. Both now state what is built.

@@ -334,9 +334,11 @@ A normal wake-up looks like an ESD edge to the clamp's RC detector, and the dete
 off while the rail is low, where the ramp is steepest and the trigger inverter is subthreshold. HOOD therefore
 starts the ramp on one trickle segment, S0a, whose rppd ballast passes at most 0.8 mA into a grounded rail at every
 corner. Should the clamp turn on, the rail falls, the detector's lag reverses and the inverter pulls the clamp gate
-back, so the clamp can never divert more than S0a supplies. A second trickle segment, S0b, speeds the ramp only once
-the rail is past about 0.5 V, and the three main segments wait until power-good has held for four clock cycles, so
-a shorted or loaded rail never meets the 7.86 mm of main header.
+back, so for the first 25 cycles the clamp can divert at most what S0a supplies. A second trickle segment, S0b, joins
+25 cycles later by count alone, whatever the rail, which in a normal wake-up is then past about 0.5 V; from then on a
+held rail meets both trickle segments (1.68 mA into a short at tt, mode_short). In every wake-up the detector keeps
+the clamp's gate low and its current far under 1 mA. The three main segments wait until power-good has held for four
+clock cycles, so a shorted or loaded rail never meets the 7.86 mm of main header.
 
 ## 4. Ports
 
