@@ -1902,6 +1902,9 @@ these runs:
   - macro_rail_on_vss_plate (hood_macro.toml): the macro's VDDG plate over the clamp core placed by the core's VSS
     plate in place of its VDDG_ESD plate, in the macro's layout script alone; VDDG is shorted to VSS and LVS fails.
 
+- CI on a clean clone at commit dd0ade6 (`bash .ci/run`, empty HOME; 975 s on 8 cores, the iq bench's logic run of
+  616 s its critical path): SIGNOFF PASS for the six configurations, with hood.toml's figures, the worst over each
+  row's corners, equal to those of the run above, and iq 12.749 uA at tt, as the iq runs below give it.
 - `signoff sim signoff/hood.toml iq --corner C --out build/iq_C`, once for each of tt, ss_hot, ss_cold and ff_hot, four
   runs side by side, on the tree of commit a263eb3: iq at the four corners (sections 4 and 4.1), the row's figure at
   tt; outside CI for the other three.

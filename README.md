@@ -326,7 +326,10 @@ CI on a clean clone (`bash .ci/run`, empty HOME, 8 cores) builds everything and 
 tests, the rule script and the kit's antenna deck, and `signoff run` on the six configurations side by side. The run
 at commit 28a1d0a, whose figures the tables above give, took 977 s, over the 15 minutes CI is held to; the model bench
 then dropped its two extra transistor wake-ups (design notes, section 13), and CI at commit 4bf5a65 took
-802 s with every row's figure the same.
+802 s with every row's figure the same. Since its iq bench runs the flow's final netlist of the logic, CI takes longer:
+at commit dd0ade6 it took 975 s, past those 15 minutes and within the specification's 30, with the iq bench's logic
+run, 616 s, as its critical path. Its figures of hood.toml, the worst over each row's corners, equal the tables', iq
+12.75 uA at tt among them.
 
 ## 3. The current-bounded wake-up
 
