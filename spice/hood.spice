@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------------------------------------------------
 * hood.spice : HOOD top level, analog core and sequencer
 * ----------------------------------------------------------------------------------------------------------------------
-* hood_seq is defined by the bench: spice/hood_seq_cosim.spice (d_cosim) or build/syn/hood_seq.spice (kit cells).
+* hood_seq is defined by the bench: spice/hood_seq_cosim.spice (d_cosim). The benches on kit cells place the flow's
+* final netlist, build/macro/hood_seq.spice, in its own pin order (benches/iq/logic.sp, benches/sleep_circuit.spice).
 
 .include spice/hood_header.spice
 .include spice/hood_esd.spice

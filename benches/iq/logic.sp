@@ -8,9 +8,9 @@ HOOD quiescent current bench: the sequencer alone on the kit's cells
 * averaged over five whole cycles from the next one, with PG high and the gated clock (gclk) held low.
 .include iq_inc.spice
 .include build/macro/hood_seq.spice
-* KLU: at tt the run took 312 s in place of 409 s with ngspice's own solver, for 2.2542 uA against 2.2555 uA.
-* reltol 3e-4 in place of the sign-off's 1e-4: at tt the run took 485 s in place of 908 s, for 10.125 uA against
-* 10.087 uA (1e-3: 284 s, 10.262 uA), a difference far under the row's 20 uA (design notes, section 5).
+* KLU: on the netlist before clock-tree synthesis it took 312 s at tt in place of 409 s with ngspice's own solver, for
+* the same figure within 0.06%. reltol 3e-4 in place of the sign-off's 1e-4: at tt the run took 485 s in place of
+* 908 s and reads 0.41% high against reltol 3e-5 (10.125 against 10.084 uA; design notes, section 5).
 .options klu reltol=3e-4
 .param t_clk=40n t_rst=2n t_en=8n t_raw=0.2u t_from=1.81u t_to=2.01u
 .csparam vnom={vdd}
