@@ -16,8 +16,8 @@ sleeps it switches the power-good comparator off and stops its own clock, and, w
 the rail through a ballasted leg (the quick output discharge, section 5.1). While the lane is unpowered, an
 RC-inverter-NMOS clamp on the rail keeps the rail's decap under 2.8 V when a 2 A charged-device-like pulse hits it.
 HOOD's distinguishing technique is its current-bounded wake-up (section 5): the ramp starts on a trickle segment whose
-ballast passes less current than the clamp's 1 mA limit, so a false trigger of the clamp during a wake-up can never
-divert more than the trickle supplies.
+ballast passes less current than the clamp's 1 mA limit, so a false trigger of the clamp in the first 25 cycles of a
+wake-up can divert at most what that segment supplies.
 
 The macro holds the header (hood_header: the trickle cell hood_seg_trickle, with S0a's 2.0 kohm and S0b's 1.2 kohm
 rppd ballasts, and three main segments hood_seg of 2620 um each at L = 0.3 um, 7.86 mm in all), the clamp core
@@ -117,7 +117,7 @@ each mode, how it is entered, and what the outputs and the header do in it.
        holds an unloaded rail near 0.24 V at ff_hot and 0.47 V at ss_hot); with QOD high the discharge leg takes it
        under 10% of VDD within 3 us of EN falling and then holds it within 5 mV of VSS; the clamp guards the rail;
        pg_en is low, so the comparator is off and PG_RAW low, and the sequencer's wake gate holds its clock low; the
-       macro draws 0.386 uA at tt, 0.387 uA with QOD high (section 4.1)
+       macro draws 0.397 uA at tt, 0.400 uA with QOD high (section 4.1)
    * - Wake
      - EN high with RST_N high: the sequencer leaves reset two clock cycles later
      - PG low; pg_en high from S0a, so the comparator restarts; dis_on falls with the run flop, a cycle before S0a
@@ -288,31 +288,31 @@ rows "met on the schematic", in the tool's wording; the cells it simulated are t
      - extracted blocks, the flow's final netlist of the logic; the iq runs of section 15
    * - sleep_tt: the whole macro asleep, QOD low, rail held at 0 V, uA
      - at most 0.5 uA
-     - 0.386
+     - 0.397
      - -
      - -
      - -
-     - the same
+     - extracted blocks, the flow's final netlist of the logic; the sleep runs of section 15
    * - sleep: the same at every corner, uA
      - at most 10 uA
-     - 0.386
-     - 1.039
-     - 0.274
-     - 9.836
+     - 0.397
+     - 1.059
+     - 0.275
+     - 10.751, missed (pending)
      - the same
    * - sleep_qod_tt: the whole macro asleep, QOD high, rail free, uA
      - at most 0.5 uA
-     - 0.390
+     - 0.400
      - -
      - -
      - -
      - the same
    * - sleep_qod: the same at every corner, uA
      - at most 10 uA
-     - 0.390
-     - 1.040
-     - 0.274
-     - 9.869
+     - 0.400
+     - 1.058
+     - 0.276
+     - 10.782, missed (pending)
      - the same
    * - sleep_header: the header's share of the sleep current, uA
      - at most 8 uA
@@ -593,19 +593,19 @@ and the iq bench's at the four corners from its own runs on the tree of commit a
      - 8.761
      - 15.014
    * - sleep_ua: whole macro asleep, QOD low, rail held (rows sleep_tt and sleep)
-     - 0.386
-     - 1.039
-     - 0.274
-     - 9.836
-   * - sleep_logic_ua: sequencer on kit cells
-     - 0.327
-     - 0.308
-     - 0.270
-     - 2.155
+     - 0.397
+     - 1.059
+     - 0.275
+     - 10.751
+   * - sleep_logic_ua: sequencer, the flow's final netlist on kit cells
+     - 0.337
+     - 0.328
+     - 0.272
+     - 3.070
    * - sleep_core_ua: analog core, header and power-good block included
-     - 0.059
+     - 0.060
      - 0.731
-     - 0.0033
+     - 0.0034
      - 7.681
    * - sleep_header_ua: header into the rail (row sleep_header)
      - 0.049
@@ -613,10 +613,10 @@ and the iq bench's at the four corners from its own runs on the tree of commit a
      - 0.0021
      - 7.180
    * - sleep_ua with QOD high, the rail free (rows sleep_qod_tt and sleep_qod)
-     - 0.390
-     - 1.040
-     - 0.274
-     - 9.869
+     - 0.400
+     - 1.058
+     - 0.276
+     - 10.782
    * - the free rail asleep, QOD high (sleep_qod vrail_mv), mV
      - 0.037
      - 0.60
@@ -637,14 +637,17 @@ ss_cold and 40.7 uA at ff_hot, where the clamp's own leakage on the powered rail
 the core's 25.7 uA; the 20 uA of the row is not applied there. In ON the leg is off
 and its buffer's output low, so the quick discharge adds only the buffer's and the gate's leakage.
 
-Both sleep goals are rows, and both are met with QOD low and with QOD high: 0.386 and 0.390 uA against 0.5 uA at tt
-(sleep_tt, sleep_qod_tt), and 9.836 and 9.869 uA at worst against 10 uA (sleep, sleep_qod, at ff_hot), which keeps 0.13
-uA of margin; the quick discharge's kit buffer and gate add 0.028 uA at ff_hot and the trickle's twins, off, 0.086 uA to
-the 9.722 uA of the run before both modes. At ff_hot the header's 7.18 uA is most of it; the header meets its own row,
+Both sleep goals are rows. At tt both are met, with QOD low and with QOD high: 0.397 and 0.400 uA against 0.5 uA
+(sleep_tt, sleep_qod_tt). At ff_hot both are missed: 10.751 and 10.782 uA against 10 uA (sleep, sleep_qod), and both
+stand on signoff/pending. The logic as the macro places it, the flow's final netlist of 191 cells with its clock tree
+(13 sg13g2_buf_4) and hold repair (21 sg13g2_buf_1 and 2 delay cells), leaks 3.07 uA there, against 2.16 uA for
+Yosys's 138 cells, which the sleep benches simulated before and which met both rows at 9.836 and 9.869 uA; no fix has
+been tried yet. The quick discharge's kit buffer and gate add 0.028 uA at ff_hot and the trickle's twins, off,
+0.086 uA. At ff_hot the header's 7.18 uA is most of it; the header meets its own row,
 at most 8 uA, at every corner. While the lane sleeps pg_en is low, so the power-good block draws 0.44 nA at tt and 21 nA
 at ff_hot (pg_on's figure; the sleep benches read it inside the core, one definition of hood_core), and the divider
-hangs from the rail alone; the wake gate holds the logic's clock low, and of the logic's 0.33 uA at tt, 0.31 uA is the
-wake gate's own clock input (design notes, section 4).
+hangs from the rail alone; the wake gate holds the logic's clock low, and the logic draws 0.337 uA at tt, most of it
+the wake gate's own clock input (0.31 of 0.33 uA on Yosys's netlist; design notes, section 4).
 
 5. The current-bounded wake-up
 -------------------------------
@@ -747,7 +750,7 @@ holds with QOD low.
 The qod bench (benches/qod.sp) runs the wake bench's own stimulus, load and checks with QOD high: the wake-up starts
 from the rail that the leg holds down, EN falls at 7.5 us with the rail at VDD, and the run goes on 3.5 us for the
 discharge. The discharge leg's current is read as the decap's less the clamp core's. The table gives its figures from
-the CI run of section 15; every row is met.
+the CI run of section 15; every row is met but sleep_qod, missed at ff_hot on the flow's final netlist (section 4.1).
 
 .. list-table::
    :header-rows: 1
@@ -808,11 +811,11 @@ the CI run of section 15; every row is met.
      - 19.2
      - 17.2
      - 12.4
-   * - sleep current, rail free (rows sleep_qod_tt, sleep_qod), uA
-     - 0.390
-     - 1.040
-     - 0.274
-     - 9.869
+   * - sleep current, rail free (rows sleep_qod_tt, sleep_qod; the sleep runs of section 15), uA
+     - 0.400
+     - 1.058
+     - 0.276
+     - 10.782, missed
    * - the free rail asleep (sleep_qod vrail_mv), mV
      - 0.037
      - 0.60
@@ -828,7 +831,7 @@ rail is highest and the ballast lowest; at the slow corners the leg is slowest, 
 ss_hot, inside the 3 us row and the 2 us goal.
 
 Asleep with QOD high the header's off-state current flows into the leg, which leaves the rail at 4.6 mV at ff_hot, and
-the whole macro draws 9.87 uA there, against 9.84 uA with the rail held at 0 V: 0.03 uA more, with the leg's buffer and
+the whole macro draws 10.78 uA there, against 10.75 uA with the rail held at 0 V: 0.03 uA more, with the leg's buffer and
 the sequencer's gate in their other states. The mode changes with QOD high run at tt (section 9). On the leg alone
 (signoff/hood_dis.toml, row dis_leaf_current, rail at 1.32 V) its current is 1.55 to 1.90 mA over the corners. The
 curves below are the qod bench at tt and ss_hot (qod.png, from `make plots`'s runs on the tree of commit 4bf5a65): the
@@ -1493,7 +1496,7 @@ synchroniser and the state's clock gate stop. The state, filter and output flops
 which shuts in ON while pg_raw is high and opens on the first low sample. The logic draws 10.13 uA idle in ON (iq,
 tt, the flow's final netlist): the wake gate's clock runs in ON and drives, on every edge, eight sg13g2_buf_4 of the
 flow's clock tree (two of them delay buffers) and the clock pins of the synchronisers and of the state's clock gate.
-It draws 0.327 uA asleep at tt and 2.16 uA at ff_hot (sleep).
+It draws 0.337 uA asleep at tt and 3.07 uA at ff_hot (sleep).
 
 Two command benches of signoff/hood.toml judge it once, at tt. seqtb runs a self-checking SystemVerilog bench
 (tb/hood_seq_tb.sv) around the RTL and the real-number model of section 11, and a reset test (tb/hood_seq_reset_tb.sv)
@@ -1850,12 +1853,12 @@ these runs:
   flow's slacks. CI at commit f30fb35, before the decap select (753 s), gave the quick discharge's figures within
   0.5% of these.
 
-  - signoff/hood.toml: every row of section 4 but iq, cdm_core, header_drop_block, s0a_current, pg_trip_block and
-    dis_leaf_current, the figures beside them, the sleep figures at every corner (section 4.1), the
+  - signoff/hood.toml: every row of section 4 but iq, the four sleep rows, cdm_core, header_drop_block, s0a_current,
+    pg_trip_block and dis_leaf_current, and the figures beside them, the
     wake-up and the quick discharge of section 5, the comparator's figures of section 7, the detector's figures of
     section 8, the mode changes of section 9, the model's figures of section 11 and the sequencer's of section 12.
     Verdict SIGNOFF PASS hood: 48 of 48 rows met, the stretch rows clamp_leak, pg_trip_corners, pg_trip_sigma and
-    qod_charge met, 4 of 4 faults caught.
+    qod_charge met, 4 of 4 faults caught; the sleep benches then simulated Yosys's netlist of the logic.
   - signoff/hood_esd.toml: cdm_core at the four corners (section 6), and the core's DRC and LVS (section 13). Verdict
     SIGNOFF PASS hood_esd, 1 of 1 fault caught.
   - signoff/hood_header.toml: header_drop_block, s0a_current and s0a_twin_current, and the header's DRC and LVS
@@ -1871,9 +1874,10 @@ these runs:
   - `make rules`: LU.b, wide-metal spacing and supply continuity of the four drawn blocks and the whole macro, and the
     kit's antenna deck on each (section 13).
 
-  signoff/pending lists no row: every row is built and met, and every block and the whole macro are drawn. Its notes
-  record two figures that are no rows and miss the design's own aims: the lag window at ff_hot with QOD high (section
-  8) and the model's error with QOD low (section 11).
+  signoff/pending then listed no row: every row was built and met, and every block and the whole macro are drawn. Its
+  notes record two figures that are no rows and miss the design's own aims: the lag window at ff_hot with QOD high
+  (section 8) and the model's error with QOD low (section 11). It now lists the rows sleep and sleep_qod, missed at
+  ff_hot on the flow's final netlist of the logic (section 4.1).
 
 - The planted faults of that run, eleven in all, each a patch that signoff's fault check applies to a copy of the
   project; a fault in a drawn block patches its layout script, and its schematic too where the slip would be in
@@ -1905,6 +1909,9 @@ these runs:
 - CI on a clean clone at commit dd0ade6 (`bash .ci/run`, empty HOME; 975 s on 8 cores, the iq bench's logic run of
   616 s its critical path): SIGNOFF PASS for the six configurations, with hood.toml's figures, the worst over each
   row's corners, equal to those of the run above, and iq 12.749 uA at tt, as the iq runs below give it.
+- `signoff sim signoff/hood.toml sleep sleep_qod --corner tt,ss_hot,ss_cold,ff_hot --out build/sleep_run` on the tree of
+  commit 3a19426, whose sleep benches simulate the flow's final netlist of the logic: the sleep figures of sections 4,
+  4.1, 5.1 and 12. sleep and sleep_qod are missed at ff_hot (10.751 and 10.782 uA) and stand on signoff/pending.
 - `signoff sim signoff/hood.toml iq --corner C --out build/iq_C`, once for each of tt, ss_hot, ss_cold and ff_hot, four
   runs side by side, on the tree of commit a263eb3: iq at the four corners (sections 4 and 4.1), the row's figure at
   tt; outside CI for the other three.

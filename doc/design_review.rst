@@ -202,8 +202,9 @@ negative pulses and asleep. No row was missed; three points followed.
      - Main segments at a longer L; the comparator off while asleep.
      - Closed. The header at L = 0.3 um leaks 0.049 uA at tt and 7.14 uA at ff_hot into the held rail (row
        sleep_header, at most 8 uA); the comparator's bias is switched off by pg_en while asleep, 0.0005 uA at tt
-       and 0.021 uA at ff_hot; the whole macro asleep draws 0.387 uA at tt and 9.72 uA at ff_hot (rows sleep_tt
-       and sleep, at most 0.5 and 10 uA; the CI run).
+       and 0.021 uA at ff_hot. Reopened for the whole macro: asleep, with the flow's final netlist of the logic, it
+       draws 0.397 uA at tt and 10.75 uA at ff_hot (rows sleep_tt and sleep, at most 0.5 and 10 uA; `signoff sim` on
+       the tree of commit 3a19426), so sleep is missed and pending (C3).
 
 4. Findings of the review beyond the specification
 --------------------------------------------------
@@ -391,7 +392,8 @@ points, both of the decap select; both modes are built. "The CI run" in this sec
        6.5%; the sleep rows at ff_hot read 9.836 uA with the rail held and 9.869 uA with QOD high and the rail free,
        under the 10 uA row and the 9.9 uA goal (9.722 uA before both modes: the quick discharge's cells add
        0.028 uA, the twins 0.086 uA). S0a's twin passes 0.454 to 0.703 mA into a grounded rail (row s0a_twin_current,
-       at most 0.8 mA), within 1.4% of S0a at every corner.
+       at most 0.8 mA), within 1.4% of S0a at every corner. Those sleep figures are on Yosys's netlist of the logic;
+       on the flow's final netlist the rows read 10.75 and 10.78 uA at ff_hot, missed and pending (C3).
    * - Q2
      - With CSEL high no sizing of one discharge leg meets both the 2 mA peak and the 3 us fall on 2 nF.
      - A second leg driven by dis_on and CSEL together; the peak row stated per setting, 2 mA per nF.
@@ -421,8 +423,8 @@ Minor points of that review, each run:
   of VSS (4.61 mV at ff_hot, the CI run); the overlap as the header turns off while the leg turns on draws 8.0 to 12.5
   pC from VDD in the 100 ns after EN falls (stretch row qod_charge, goal 1 nC).
 
-8. Corrections of the documents
--------------------------------
+8. Corrections of the documents and the benches
+-----------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -437,3 +439,6 @@ Minor points of that review, each run:
    * - C2
      - README section 3 and datasheet section 5 bounded the clamp's current by S0a after S0b joins, which the count
        does not ensure; datasheet section 14 called the built 2 nF select unbuilt. Both now state what is built.
+   * - C3
+     - The sleep benches, like the iq bench, simulated Yosys's netlist of the sequencer. On the flow's final netlist
+       the sleep rows miss at ff_hot, 10.75 and 10.78 uA against 10 uA; both are pending, no fix tried yet.

@@ -99,8 +99,11 @@ caught), signoff/hood_esd.toml (the clamp core: DRC 0, LVS match, cdm_core, 1 fa
 (the header: DRC 0, LVS match, header_drop_block, s0a_current and s0a_twin_current, 3 faults caught),
 signoff/hood_pg.toml (the power-good block: DRC 0, LVS match, pg_trip_block, 1 fault caught), signoff/hood_dis.toml (the
 discharge leaf: DRC 0, LVS match, dis_leaf_current, dis_leaf_current_both and dis_leaf_leg_match, 1 fault caught) and
-signoff/hood_macro.toml (the whole macro: DRC 0, LVS match, LEF, cdm_macro, 1 fault caught); signoff/pending lists no
-row, and its notes record two figures that are no rows and miss the design's own aims (section 2.5). In hood.toml the
+signoff/hood_macro.toml (the whole macro: DRC 0, LVS match, LEF, cdm_macro, 1 fault caught). Since then the iq and sleep
+benches simulate the sequencer as the macro places it, the flow's final netlist, and two of the project's own rows are
+missed at ff_hot, sleep (10.75 uA) and sleep_qod (10.78 uA), against 10 uA: signoff/pending lists them, with its notes
+on two figures that are no rows and miss the design's own aims (section 2.5), and CI gives SIGNOFF OPEN
+for signoff/hood.toml (46 of 48 rows met) and SIGNOFF PASS for the other five (section 2.7). In hood.toml the
 drawn cells are exactly hood_esd, hood_header, hood_pg and hood_dis, each simulated as its extraction (capacitance only;
 the core's and the header's fingers merged); the kit's cells are their SPICE netlists. model_wake compares the
 real-number model with those transistors. The datasheet, doc/datasheet.rst, gives every row at every corner, the curves
@@ -126,10 +129,10 @@ and the limits of these figures.
 | header_drop_block: the same on the header alone | at most 30 mV (budget 20 mV) | - | 16.80 mV at ss_hot | extracted header, hood_header.toml |
 | s0a_current: S0a alone into a grounded rail | at most 0.8 mA | 0.579 mA | 0.710 mA at ff_hot | extracted header, hood_header.toml |
 | iq: enabled, unloaded, logic on kit cells | at most 20 uA | 12.75 uA: core 2.62, logic 10.13 | tt only | extracted blocks, the flow's final netlist of the logic; `signoff sim` on the tree of commit a263eb3 |
-| sleep_tt: the whole macro asleep, QOD low, rail at 0 V, clock running | at most 0.5 uA | 0.386 uA | tt only | the same |
-| sleep: the same at every corner | at most 10 uA | 0.386 uA | 9.84 uA at ff_hot | the same |
-| sleep_qod_tt: asleep with QOD high, the rail free on the discharge leg | at most 0.5 uA | 0.390 uA | tt only | the same |
-| sleep_qod: the same at every corner | at most 10 uA | 0.390 uA | 9.87 uA at ff_hot (rail 4.6 mV) | the same |
+| sleep_tt: the whole macro asleep, QOD low, rail at 0 V, clock running | at most 0.5 uA | 0.397 uA | tt only | extracted blocks, the flow's final netlist of the logic; `signoff sim` on the tree of commit 3a19426 |
+| sleep: the same at every corner | at most 10 uA | 0.397 uA | **missed**: 10.75 uA at ff_hot (pending) | the same |
+| sleep_qod_tt: asleep with QOD high, the rail free on the discharge leg | at most 0.5 uA | 0.400 uA | tt only | the same |
+| sleep_qod: the same at every corner | at most 10 uA | 0.400 uA | **missed**: 10.78 uA at ff_hot, rail 4.6 mV (pending) | the same |
 | sleep_header: header into a 0 V rail, asleep | at most 8 uA | 0.049 uA | 7.18 uA at ff_hot | extracted header |
 | clamp_leak (stretch): clamp leakage | at most 50 uA | 0.18 uA | 19.0 uA at ff_hot | extracted core; tt by signoff sim |
 | model_wake: model against transistors, EN to pg_raw, QOD high | at most 10% | 0.13% | 0.17% at ss_cold | model against the transistors above |
@@ -178,7 +181,7 @@ The figures beside the rows, from the same run of signoff/hood.toml:
 | qod v_rail_en (the same, QOD high), mV | 0.035 | 0.60 | 0.0007 | 4.59 |
 | wake iclamp_sleep_ua (clamp pin's peak as EN falls) | 396 | 173 | 208 | 560 |
 | wake vng_sleep_mv (clamp gate's peak then) | 1.23 | 0.99 | 0.75 | 2.11 |
-| sleep: logic, core (header), uA | 0.327, 0.059 (0.049) | 0.308, 0.731 (0.710) | 0.270, 0.003 (0.002) | 2.155, 7.681 (7.180) |
+| sleep: logic, core (header), uA; the flow's final netlist, commit 3a19426 | 0.337, 0.060 (0.049) | 0.328, 0.731 (0.710) | 0.272, 0.003 (0.002) | 3.070, 7.681 (7.180) |
 | pg_on t_pg_on_ns (PG_EN rising to PG_RAW settled) | 135.2 | 164.5 | 203.3 | 90.7 |
 | pg_on i_off_na (comparator asleep) | 0.44 | 1.59 | 0.04 | 21.1 |
 | model par_t_pg_rise (comparator delay on the wake-up's slope), ns | 185.0 | 223.5 | 220.8 | 158.5 |
@@ -197,20 +200,22 @@ stays under 1.7 V, where the clamp carries the pulse with its gate near its drai
 resistance; a hand estimate of the core's own rail and ground metal, about 77 mohm, adds some 0.15 V at 2 A
 (doc/design-notes.md, section 6).
 
-**Sleep and quiescent current.** While the lane sleeps the sequencer holds pg_en low, which switches the
-comparator's bias off and holds PG_RAW low, and a kit clock gate that EN opens stops its free-running side. The whole
-macro asleep (EN low, RST_N high, QOD low, the clock running, the rail held at 0 V, the sequencer synthesised on the
-kit's cells) draws 0.386 uA at tt and 9.84 uA at ff_hot, where the header's 7.18 uA is most of it; 0.31 uA of the
-logic's 0.33 uA at tt is the clock gate's own clock input. With QOD high and the rail free it draws 0.390 and 9.87 uA,
-the discharge leg holding the rail at 4.6 mV at ff_hot. The quick discharge's kit buffer and gate add 0.028 uA at ff_hot
-and the trickle's twins 0.086 uA, which leaves 0.13 uA of the sleep row. In ON the macro draws 12.75 uA at tt: the
-analog core 2.62 uA, of which the divider, 1.22 Mohm, and the comparator draw about 2.2 uA, and the logic 10.13 uA. The
-iq bench simulates the logic as the macro places it, the flow's final netlist on the kit's cells, without the routed
-block's wiring capacitance. The wake gate's clock runs in ON, and in that netlist it drives, on every edge, eight
-sg13g2_buf_4 of the clock tree (two of them delay buffers) and the clock pins of the synchronisers and of the state's
-clock gate. At the other corners the iq bench gives 11.11 uA at ss_hot, 10.53 uA at ss_cold and 40.7 uA at ff_hot,
-where the clamp's own leakage on the powered rail is 19.0 uA (`signoff sim signoff/hood.toml iq`, one corner a run, on
-the tree of commit a263eb3, outside CI for the three); the 20 uA that the specification sets applies at tt alone.
+**Sleep and quiescent current.** While the lane sleeps the sequencer holds pg_en low, which switches the comparator's
+bias off and holds PG_RAW low, and a kit clock gate that EN opens stops its free-running side. The whole macro asleep
+(EN low, RST_N high, QOD low, the clock running, the rail held at 0 V, the sequencer as the macro places it, the flow's
+final netlist on the kit's cells) draws 0.397 uA at tt and 10.75 uA at ff_hot, over the sleep row's 10 uA; the header's
+7.18 uA is most of it, and the logic 3.07 uA (`signoff sim signoff/hood.toml sleep sleep_qod` on the tree of commit
+3a19426). With QOD high and the rail free it draws 0.400 and 10.78 uA, the discharge leg holding the rail at 4.6 mV at
+ff_hot. Asleep at ff_hot the flow's netlist of the logic, 191 cells with its clock tree and hold buffers, leaks 0.92 uA
+more than Yosys's 138 cells did; both rows are on signoff/pending. The quick discharge's kit buffer and gate add 0.028
+uA at ff_hot and the trickle's twins 0.086 uA. In ON the macro draws 12.75 uA at tt: the analog core 2.62 uA, of which
+the divider, 1.22 Mohm, and the comparator draw about 2.2 uA, and the logic 10.13 uA. The iq bench simulates the logic
+as the macro places it, the flow's final netlist on the kit's cells, without the routed block's wiring capacitance. The
+wake gate's clock runs in ON, and in that netlist it drives, on every edge, eight sg13g2_buf_4 of the clock tree (two of
+them delay buffers) and the clock pins of the synchronisers and of the state's clock gate. At the other corners the iq
+bench gives 11.11 uA at ss_hot, 10.53 uA at ss_cold and 40.7 uA at ff_hot, where the clamp's own leakage on the powered
+rail is 19.0 uA (`signoff sim signoff/hood.toml iq`, one corner a run, on the tree of commit a263eb3, outside CI for the
+three); the 20 uA that the specification sets applies at tt alone.
 
 ### 2.1 Mode changes
 
@@ -287,7 +292,8 @@ ballast of 744 ohm at tt on the rail side of a 40/0.13 um NMOS switch, driven by
 the leg's current, so no break-before-make is needed as the header turns off; dis_on falls with the run flop a cycle
 before S0a, and can't rise in ON or FAULT. The qod bench runs the wake bench with QOD high, so its wake-up starts from
 the discharged rail, and then times the discharge after EN falls; sleep_qod runs the sleep bench with the rail free.
-Its figures from the CI run at commit 28a1d0a, all rows met:
+Its figures from the CI run at commit 28a1d0a, all rows met then; the sleep_qod row is from the run that names its
+commit, and is now missed at ff_hot:
 
 | Figure, QOD high | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -297,7 +303,7 @@ Its figures from the CI run at commit 28a1d0a, all rows met:
 | EN to PG from the discharged rail (qod_wake_pg), us | 3.54 | 3.82 | 3.74 | 3.38 |
 | ramp (qod_wake_ramp), us | 2.21 | 2.42 | 2.38 | 2.10 |
 | clamp current in the wake-up (qod_wake_clamp), mA | 0.0147 | 0.0087 | 0.0116 | 0.0387 |
-| sleep current, rail free (sleep_qod), uA; the rail, mV | 0.390; 0.037 | 1.040; 0.60 | 0.274; 0.0018 | 9.869; 4.61 |
+| sleep current, rail free (sleep_qod), uA; the rail, mV; commit 3a19426 | 0.400; 0.037 | 1.058; 0.60 | 0.276; 0.0018 | 10.782 (missed); 4.61 |
 
 From the discharged rail the wake-up at ff_hot crosses the low-rail region, and the detector's lag window to the trigger
 PMOS's threshold is 187 mV there, 13 mV short of the design's 0.2 V budget (no row; the clamp's gate peaks at 37.6 mV);

@@ -219,6 +219,24 @@ four side by side, gives in uA:
 The bench still leaves out the routed block's wiring capacitance, so the drawn macro draws somewhat more than it
 reads; no run of the whole extracted macro in ON is part of the sign-off.
 
+**The sleep benches had the same fault, and it hid two missed rows.** benches/sleep_circuit.spice, which sleep.sp and
+sleep_qod.sp include, also took Yosys's netlist. On the flow's final netlist, wired in its order, the same benches give
+in uA (`signoff sim signoff/hood.toml sleep sleep_qod --corner tt,ss_hot,ss_cold,ff_hot` on the tree of commit 3a19426;
+the earlier figures from CI at commit 28a1d0a):
+
+| Corner | sleep_ua | Logic, final netlist | Logic, Yosys's | sleep_qod |
+|---|---|---|---|---|
+| tt | 0.397 | 0.337 | 0.327 | 0.400 |
+| ss_hot | 1.059 | 0.328 | 0.308 | 1.058 |
+| ss_cold | 0.275 | 0.272 | 0.270 | 0.276 |
+| ff_hot | 10.751 | 3.070 | 2.155 | 10.782 |
+
+At tt the rows keep their 0.5 uA. At ff_hot both rows miss their 10 uA. The flow's netlist has 191 cells against
+Yosys's 138; among them are 13 sg13g2_buf_4 of its clock tree, and 21 sg13g2_buf_1 and 2 delay cells of its hold repair.
+Asleep their clock is stopped, and what they add is leakage: 0.92 uA at ff_hot. Both rows stand on signoff/pending with
+these figures. The fix belongs in the flow: a clock tree of smaller buffers, or none for 26 flops, and less hold
+margin. It has not been tried, so the rows have no recorded attempt yet.
+
 **The sleep bench.** benches/sleep.sp holds the macro asleep from its operating point: EN low, RST_N high, the clock
 running, the rail held at 0 V by a source that takes the header's off-state current, the sequencer synthesised on the
 kit's cells on a supply of its own. With KLU the operating point failed every stepping and fell back to a transient
