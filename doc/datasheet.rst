@@ -1802,7 +1802,7 @@ VDD for a 2 nF lane decap and to VSS for 1 nF (section 5.3); it is static. The m
 14. Limits of these figures
 ---------------------------
 
-Seven limits apply to the figures in this datasheet.
+Eight limits apply to the figures in this datasheet.
 
 - ngspice models only active-MOS conduction, with no snapback or breakdown. The stress figures hold only while the clamp
   carries the pulse as an ordinary MOSFET; what the rail does if a junction breaks down or a parasitic bipolar snaps
@@ -1832,6 +1832,9 @@ Seven limits apply to the figures in this datasheet.
   trip's spread is the mismatch run of section 7.
 - The quick discharge is judged on 1 nF. The leg is sized for the bench's 1 nF decap; a 2 nF lane needs CSEL high,
   which adds the second leg (section 5.3).
+- The iq and sleep benches simulate the sequencer's cells as the flow places them, without the routed block's wiring
+  capacitance, so the drawn macro draws somewhat more in ON than the iq row reads. Asleep at ff_hot the macro misses
+  the sleep and sleep_qod rows, 10.75 and 10.78 uA against 10 uA (section 4.1, signoff/pending).
 - With QOD low the model's wake-up is 1.93% early at ff_hot and 1.36% at ss_hot (section 11), against 0.17% at worst
   with QOD high, the mode row model_wake judges: the model's clamp leakage at a zero gate, which sets the idle rail, is
   11 to 19% low.
@@ -1908,7 +1911,11 @@ these runs:
 
 - CI on a clean clone at commit dd0ade6 (`bash .ci/run`, empty HOME; 975 s on 8 cores, the iq bench's logic run of
   616 s its critical path): SIGNOFF PASS for the six configurations, with hood.toml's figures, the worst over each
-  row's corners, equal to those of the run above, and iq 12.749 uA at tt, as the iq runs below give it.
+  row's corners, equal to those of the run above (the sleep benches still on Yosys's netlist), and iq 12.749 uA at tt,
+  as the iq runs below give it.
+- CI on a clean clone at commit 17777c4 (995 s), with the sleep benches on the flow's final netlist too: SIGNOFF OPEN
+  for hood.toml, 46 of 48 rows met, sleep and sleep_qod missed at ff_hot (10.751 and 10.782 uA) and listed on
+  signoff/pending, the sleep figures equal to those of the run below, and SIGNOFF PASS for the other five.
 - `signoff sim signoff/hood.toml sleep sleep_qod --corner tt,ss_hot,ss_cold,ff_hot --out build/sleep_run` on the tree of
   commit 3a19426, whose sleep benches simulate the flow's final netlist of the logic: the sleep figures of sections 4,
   4.1, 5.1 and 12. sleep and sleep_qod are missed at ff_hot (10.751 and 10.782 uA) and stand on signoff/pending.

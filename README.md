@@ -334,8 +334,11 @@ at commit 28a1d0a, whose figures the tables above give, took 977 s, over the 15 
 then dropped its two extra transistor wake-ups (design notes, section 13), and CI at commit 4bf5a65 took
 802 s with every row's figure the same. Since its iq bench runs the flow's final netlist of the logic, CI takes longer:
 at commit dd0ade6 it took 975 s, past those 15 minutes and within the specification's 30, with the iq bench's logic
-run, 616 s, as its critical path. Its figures of hood.toml, the worst over each row's corners, equal the tables', iq
-12.75 uA at tt among them.
+run, 616 s, as its critical path. Its figures of hood.toml, the worst over each row's corners, equalled those of
+commit 28a1d0a but iq, 12.75 uA at tt.
+Once the sleep benches also simulated the flow's final netlist, CI at commit 17777c4 took 995 s and gave SIGNOFF OPEN
+for hood.toml, its two open rows sleep (10.751 uA) and sleep_qod (10.782 uA) at ff_hot, both on signoff/pending, and
+SIGNOFF PASS for the other five configurations.
 
 ## 3. The current-bounded wake-up
 

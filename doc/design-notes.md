@@ -234,8 +234,17 @@ the earlier figures from CI at commit 28a1d0a):
 At tt the rows keep their 0.5 uA. At ff_hot both rows miss their 10 uA. The flow's netlist has 191 cells against
 Yosys's 138; among them are 13 sg13g2_buf_4 of its clock tree, and 21 sg13g2_buf_1 and 2 delay cells of its hold repair.
 Asleep their clock is stopped, and what they add is leakage: 0.92 uA at ff_hot. Both rows stand on signoff/pending with
-these figures. The fix belongs in the flow: a clock tree of smaller buffers, or none for 26 flops, and less hold
-margin. It has not been tried, so the rows have no recorded attempt yet.
+these figures. No fix has been tried yet, so the rows have no recorded attempt.
+
+The flow alone can't close it. An operating point of each kit cell alone at ff_hot (1.32 V, 105 C; a scratch deck of
+plain ngspice, not committed) gives the leakage in nA with the input low and high: sg13g2_buf_4 39.6 and 25.2,
+sg13g2_buf_1 11.2 and 9.8, sg13g2_dlygate4sd3_1 25.7 and 21.8. So the clock tree's 13 sg13g2_buf_4 leak about
+0.42 uA and the hold repair's 23 cells about 0.27 uA. Without any of them the logic would still draw about 2.4 uA,
+against 2.16 uA on Yosys's netlist: the flow runs a synthesis of its own and picks other cells (16 sg13g2_o21ai_1
+against 5, for one). The macro would then draw
+about 10.06 uA, still over the 10 uA. A fix needs a smaller clock tree and hold repair in the flow, and also a cut
+elsewhere. The header's 7.18 uA into the rail is the largest share, and a longer L on the main segments would cut it
+(`make header-l`).
 
 **The sleep bench.** benches/sleep.sp holds the macro asleep from its operating point: EN low, RST_N high, the clock
 running, the rail held at 0 V by a source that takes the header's off-state current, the sequencer synthesised on the
